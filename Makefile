@@ -6,8 +6,12 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac noise sparam loops power startup tran
+DESIGN := bench/design.toml
+SIGNOFF_CORNERS := tt,slow_cold,slow_hot,fast_cold
+CROSSINGS := fast_hot_low,sf,fs,slow_bcs,fast_wcs
+CROSSING_BENCHES := ac noise loops startup stress follower_p1db bank_tune
 
-.PHONY: setup gmid typical test pytest signoff twotone clean
+.PHONY: setup gmid typical test pytest signoff twotone crossings clean
 
 setup: $(VENV)/.installed
 
@@ -17,7 +21,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 gmid: setup
-	python3 tools/gmid.py
+	signoff sim $(DESIGN) gmid --corner $(SIGNOFF_CORNERS) --samples 0
 
 # the benches at the typical corner, with the results table
 typical: setup
@@ -39,4 +43,13 @@ clean:
 
 # two-tone IIP3 of the transistor circuit, a long record kept out of CI
 twotone: setup
-	python3 tools/bench_here.py bench/twotone.py --corner tt --out build/runs/twotone-tt
+	signoff sim $(DESIGN) twotone --corner tt --samples 0
+
+# each block's shortest bench at the crossings, outside CI; the record is doc/crossings.rst
+crossings: setup
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(DESIGN) $$bench --corner $(CROSSINGS) --samples 0 \
+	    > build/crossings/$$bench.txt 2>&1 || exit 1; \
+	  cat build/crossings/$$bench.txt; \
+	done

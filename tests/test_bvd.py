@@ -2,10 +2,10 @@
 import pathlib
 import re
 import shutil
-import subprocess
-import sys
 
 import pytest
+
+from lnameas.runner import SimulationError, run_deck as run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -13,15 +13,14 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def run_deck(deck, out):
+    """The BVD decks hold no kit device, so they run in plain ngspice at its default 27 C."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH, so the BAW checks cannot run")
-    result = subprocess.run(
-        [sys.executable, "tools/ngrun.py", str(CASES / deck), "--corner", "tt", "--out", str(out)],
-        cwd=ROOT, capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    if result.returncode != 0:
-        pytest.fail(f"{deck} stopped with code {result.returncode}:\n{log[-2000:]}")
-    return log
+    text = (CASES / deck).read_text().replace(".include bench/", f".include {ROOT}/bench/")
+    try:
+        return run_ngspice(text, out, spiceinit="set num_threads=1\n")
+    except SimulationError as error:
+        pytest.fail(f"{deck} stopped: {error}")
 
 
 def figures(log, names):

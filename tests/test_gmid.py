@@ -10,6 +10,15 @@ gmid = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gmid)
 
 
+def test_table_reader_rejects_a_garbled_file(tmp_path):
+    path = tmp_path / "garbled.csv"
+    path.write_text("l_um,vds\n0.13,0.6\n")
+    with pytest.raises(pytest.fail.Exception):
+        read_table(path)
+    with pytest.raises(pytest.fail.Exception):
+        read_table(tmp_path / "absent.csv")
+
+
 def synthetic_rows():
     """gm/ID rises from 20 to 25 up to VGS 0.1, then falls by 20 per volt."""
     vgs = np.arange(0, 1.0001, 0.01)
@@ -39,18 +48,27 @@ def test_lookup_outside_the_sweep():
 
 
 def test_deck_gives_every_device_its_junctions():
-    deck = gmid.deck("sg13_lv_pmos", "slow_cold")
+    deck = gmid.deck("sg13_lv_pmos", "slow_cold", "/run/header.spice", 1.08)
     devices = [line for line in deck.splitlines() if line.startswith("x")]
     assert len(devices) == len(gmid.LENGTHS) * len(gmid.DRAIN_VOLTAGES)
     for line in devices:
         for key in ("as=", "ad=", "ps=", "pd="):
             assert key in line
-    assert "mos_ss" in deck and ".temp -40" in deck
+    assert ".include /run/header.spice" in deck
     assert "dc vg 0 -1.0800" in deck
 
 
-def test_nmos_sweep_at_tt(tmp_path):
-    rows = gmid.table("sg13_lv_nmos", gmid.simulate("sg13_lv_nmos", "tt", tmp_path))
+def read_table(path):
+    if not path.exists():
+        pytest.fail(f"{path} is missing: make gmid writes it through signoff sim")
+    rows = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if rows.shape[1] != len(gmid.COLUMNS):
+        pytest.fail(f"{path} has {rows.shape[1]} columns, not {len(gmid.COLUMNS)}")
+    return rows
+
+
+def test_nmos_sweep_at_tt():
+    rows = read_table(gmid.ROOT / "build" / "gmid" / "sg13_lv_nmos_tt.csv")
     point = gmid.at_gm_id(rows, 0.13, 0.6, 15)
     assert 3 < point["id"] < 10
     assert 0.4 < point["vgs"] < 0.6

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the design corners."""
-import argparse
-import concurrent.futures
+"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at one corner, run by signoff sim as a command bench."""
 import math
+import os
 import pathlib
 import sys
 
@@ -10,14 +9,11 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tools"))
 
-import ngrun  # noqa: E402
 from lnameas.runner import run_deck  # noqa: E402
 from lnameas.wrdata import read_wrdata  # noqa: E402
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 LENGTHS = (0.13, 0.2, 0.5, 1.0)
 DRAIN_VOLTAGES = (0.6, 0.3)
 TARGETS = (8, 10, 12, 15, 18, 20, 22)
@@ -43,11 +39,11 @@ def instance(l_um, vds):
     return f"x{int(round(l_um * 1000))}_{int(round(vds * 10))}"
 
 
-def deck(device, corner):
+def deck(device, corner, header, vdd):
+    """The sweep deck; header is the model file that signoff writes for the corner."""
     pmos = device.endswith("pmos")
     sign = -1 if pmos else 1
-    vdd = ngrun.CORNERS[corner][1]
-    lines = [f"gm/ID sweep of {device} at {corner}", ngrun.header(corner).rstrip()]
+    lines = [f"gm/ID sweep of {device} at {corner}", f".include {header}"]
     lines.append("vg g 0 0")
     for vds in DRAIN_VOLTAGES:
         lines.append(f"vd{int(round(vds * 10))} d{int(round(vds * 10))} 0 {sign * vds}")
@@ -68,9 +64,9 @@ def deck(device, corner):
     return "\n".join(lines) + "\n"
 
 
-def simulate(device, corner, work):
+def simulate(device, corner, header, vdd, work):
     folder = work / f"{device}_{corner}"
-    run_deck(deck(device, corner), folder, spiceinit=ngrun.spiceinit(ROOT))
+    run_deck(deck(device, corner, header, vdd), folder)
     return read_wrdata(folder / "sweep.txt")
 
 
@@ -125,7 +121,7 @@ def at_gm_id(rows, l_um, vds, target):
     return {"id": between(3, True), "vgs": between(2, False), "ft": between(5, True), "gain": between(7, True)}
 
 
-def summary(results):
+def summary(results, corner, condition):
     lines = [f"gm/ID tables of the sg13_lv devices, W {WIDTH_UM:g} um as {FINGERS} fingers of {FINGER_UM:g} um,"
              " source and bulk together.",
              "PMOS voltages are magnitudes (VSG, VSD). fT = gm / (2 pi (cgg + cgsol + cgdol)) from the PSP"
@@ -136,47 +132,40 @@ def summary(results):
              ""]
     for vds in DRAIN_VOLTAGES:
         for device in DEVICES:
-            for corner in CORNERS:
-                process, vdd, temp, _ = ngrun.CORNERS[corner]
-                lines.append(f"{device}  {corner} ({process}, {vdd} V, {temp} C)  Vds {vds} V")
-                lines.append(f"  {'L um':>5} {'gm/ID':>5} {'ID/W uA/um':>11} {'VGS V':>6} {'fT GHz':>7} {'gm/gds':>7}")
-                rows = results[device, corner]
-                for l_um in LENGTHS:
-                    for target in TARGETS:
-                        point = at_gm_id(rows, l_um, vds, target)
-                        if point is None:
-                            lines.append(f"  {l_um:5.2f} {target:5d}  not reached in the sweep")
-                            continue
-                        lines.append(f"  {l_um:5.2f} {target:5d} {point['id']:11.3g} {point['vgs']:6.3f}"
-                                     f" {point['ft']:7.2f} {point['gain']:7.1f}")
-                lines.append("")
+            lines.append(f"{device}  {corner} ({condition})  Vds {vds} V")
+            lines.append(f"  {'L um':>5} {'gm/ID':>5} {'ID/W uA/um':>11} {'VGS V':>6} {'fT GHz':>7} {'gm/gds':>7}")
+            rows = results[device]
+            for l_um in LENGTHS:
+                for target in TARGETS:
+                    point = at_gm_id(rows, l_um, vds, target)
+                    if point is None:
+                        lines.append(f"  {l_um:5.2f} {target:5d}  not reached in the sweep")
+                        continue
+                    lines.append(f"  {l_um:5.2f} {target:5d} {point['id']:11.3g} {point['vgs']:6.3f}"
+                                 f" {point['ft']:7.2f} {point['gain']:7.1f}")
+            lines.append("")
     return "\n".join(lines)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(ROOT / "build" / "gmid"))
-    parser.add_argument("--jobs", type=int, default=2)
-    args = parser.parse_args()
-
-    out = pathlib.Path(args.out).resolve()
+    names = ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print("gmid: not run by signoff sim: " + ", ".join(missing) + " unset", file=sys.stderr)
+        return 1
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    condition = f"{os.environ['SIGNOFF_PROCESS']}, {vdd:g} V, {os.environ['SIGNOFF_TEMP']} C"
+    out = ROOT / "build" / "gmid"
     out.mkdir(parents=True, exist_ok=True)
-    ready = out / "READY"
 
-    jobs = [(device, corner) for device in DEVICES for corner in CORNERS]
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(simulate, device, corner, out / "sim"): (device, corner) for device, corner in jobs}
-        for future in concurrent.futures.as_completed(futures):
-            device, corner = futures[future]
-            results[device, corner] = table(device, future.result())
-
-    for device, corner in jobs:
-        write_csv(out / f"{device}_{corner}.csv", results[device, corner])
-    (out / "summary.txt").write_text(summary(results))
-    with open(ready, "a") as flag:
-        where = out.relative_to(ROOT) if out.resolve().is_relative_to(ROOT) else out
-        flag.write(f"gm/ID tables in {where}: {len(jobs)} CSV files and summary.txt, from tools/gmid.py\n")
+    for device in DEVICES:
+        results[device] = table(device, simulate(device, corner, os.environ["SIGNOFF_HEADER"], vdd,
+                                                 pathlib.Path(os.environ["SIGNOFF_DIR"])))
+        write_csv(out / f"{device}_{corner}.csv", results[device])
+    (out / f"summary_{corner}.txt").write_text(summary(results, corner, condition))
+    print(f"rows = {sum(len(rows) for rows in results.values())}")
     return 0
 
 
