@@ -41,9 +41,14 @@ def deck(env, title, body, source=True):
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT}/bench/env/lna_env.spice",
-        f".include {ROOT}/cells/lna_core.spice",
-        f".include {ROOT}/cells/lna_top.spice",
     ]
+    # Cells that the configuration does not list (lna_bias in the drawn core's own run)
+    # come from their schematics.
+    listed = env["netlist"].read_text().lower()
+    for cell in ("lna_core", "lna_bias"):
+        if f".subckt {cell} " not in listed:
+            lines.append(f".include {ROOT}/cells/{cell}.spice")
+    lines.append(f".include {ROOT}/cells/lna_top.spice")
     lines.append(f".include {ROOT}/bench/env/lna_tb.spice")
     if source:
         lines.append(f".include {ROOT}/bench/env/lna_source.spice")
