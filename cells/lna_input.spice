@@ -41,12 +41,4 @@ xmld_b cmc_o dm vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=11.4u pd=
 * dominant pole, 2 pF on top of the bleed gates, puts unity gain near 45 MHz
 xccmp cmc_o vdd cap_cmim w=36u l=36u
 
-* wire loads
-xwx_p x_p vss cparasitic c=15f
-xwx_n x_n vss cparasitic c=15f
-xwg_p gate_p vss cparasitic c=10f
-xwg_n gate_n vss cparasitic c=10f
-xwd_p d_p vss cparasitic c=5f
-xwd_n d_n vss cparasitic c=5f
-xwcm cmc_o vss cparasitic c=10f
 .ends lna_input

@@ -19,8 +19,4 @@ xmbl_n x_n cmc_i vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=15.3p ad=15.3p ps=96.
 * differential shunt, 1.6 kohm sets the peak load near 0.4 kohm per side
 xrsh x_p x_n vss rppd w=2u l=12.3u
 
-* wire loads
-xwx_p x_p vss cparasitic c=15f
-xwx_n x_n vss cparasitic c=15f
-xwc cmc_i vss cparasitic c=10f
 .ends lna_load

@@ -65,11 +65,23 @@ def wire(cell, name, points, width):
 
 
 def via(cell, bottom, top, x, y, columns=2, rows=2):
-    """A kit via stack from metal bottom to metal top, centred on (x, y) um."""
+    """A kit via stack from metal bottom to metal top, centred on (x, y) um.
+
+    The kit's stack leaves single-cut pads under the area rules (M2.d and up), so every
+    metal of the stack above Metal1 gets a landing of at least 0.4 um square."""
     stack = pcell(cell.layout(), "via_stack", b_layer=bottom, t_layer=top,
                   vn_columns=columns, vn_rows=rows, vt1_columns=1, vt1_rows=1,
                   vt2_columns=1, vt2_rows=1)
-    return place(cell, stack, x, y)
+    instance = place(cell, stack, x, y)
+    if bottom in METALS:
+        for name in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+            if name.startswith("TopMetal") or name == "Metal1":
+                continue
+            pads = boxes(stack, name)
+            half_x = max(0.2, max(box.width() for box in pads) / 2)
+            half_y = max(0.2, max(box.height() for box in pads) / 2)
+            rect(cell, name, x - half_x, y - half_y, x + half_x, y + half_y)
+    return instance
 
 
 def label(cell, name, text, x, y):
@@ -86,3 +98,78 @@ def bbox(cell):
 def shapes_on(cell, name):
     """All shapes of a layer in a cell and its children, as a merged region (dbu)."""
     return pya.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).merged()
+
+
+def boxes(cell, name):
+    """Merged shapes of a layer in a cell and its children, as boxes in um, left to right."""
+    region = shapes_on(cell, name)
+    found = [polygon.bbox().to_dtype(DBU) for polygon in region.each()]
+    return sorted(found, key=lambda box: (box.left, box.bottom))
+
+
+def moved(box, x, y):
+    return pya.DBox(box.left + x, box.bottom + y, box.right + x, box.top + y)
+
+
+def transistor(parent, kind, w, l, fingers, x, y, gate="north", bus=0.5, gap=0.25):
+    """One MOS PCell with its active's lower left at (x, y), sources joined on a Metal1 bus
+    to the south, drains to the north and the gate fingers on a poly strap beyond one bus.
+
+    Returns the Metal1 boxes of source, drain and gate, and the active box, in parent um."""
+    layout = parent.layout()
+    device = pcell(layout, kind, w=f"{w}u", l=f"{l}u", ng=fingers)
+    place(parent, device, x, y)
+    strips = [moved(box, x, y) for box in boxes(device, "Metal1")]
+    fingers_poly = [moved(box, x, y) for box in boxes(device, "GatPoly")]
+    active = moved(boxes(device, "Activ")[0], x, y)
+    left, right = strips[0].left, strips[-1].right
+
+    # source and drain buses
+    south = rect(parent, "Metal1", left, active.bottom - gap - bus, right, active.bottom - gap)
+    north = rect(parent, "Metal1", left, active.top + gap, right, active.top + gap + bus)
+    for index, strip in enumerate(strips):
+        if index % 2 == 0:
+            rect(parent, "Metal1", strip.left, south.top, strip.right, strip.bottom)
+        else:
+            rect(parent, "Metal1", strip.left, strip.top, strip.right, north.bottom)
+
+    # poly strap with a contact on every finger
+    if gate == "north":
+        low = north.top + 0.2
+        high = low + 0.36
+        for poly in fingers_poly:
+            rect(parent, "GatPoly", poly.left, poly.top, poly.right, low)
+    else:
+        high = south.bottom - 0.2
+        low = high - 0.36
+        for poly in fingers_poly:
+            rect(parent, "GatPoly", poly.left, high, poly.right, poly.bottom)
+    rect(parent, "GatPoly", fingers_poly[0].left - 0.12, low, fingers_poly[-1].right + 0.12, high)
+    for poly in fingers_poly:
+        middle = poly.center().x
+        rect(parent, "Cont", middle - 0.08, low + 0.1, middle + 0.08, low + 0.26)
+    strap = rect(parent, "Metal1", min(left, fingers_poly[0].left - 0.12), low + 0.05,
+                 max(right, fingers_poly[-1].right + 0.12), low + 0.31)
+    return {"source": south, "drain": north, "gate": strap, "active": active}
+
+
+def tap(parent, kind, x, y, w, l):
+    """A substrate (ptap1) or well (ntap1) tie with its active's lower left at (x, y); its Metal1 box."""
+    tie = pcell(parent.layout(), kind, w=f"{w}u", l=f"{l}u")
+    place(parent, tie, x, y)
+    return moved(boxes(tie, "Metal1")[0], x, y)
+
+
+def resistor(parent, kind, w, l, x, y):
+    """A rppd or rhigh body running north from (x, y); Metal1 boxes of its south and north ends."""
+    body = pcell(parent.layout(), kind, w=f"{w}u", l=f"{l}u")
+    place(parent, body, x, y)
+    south, north = [moved(box, x, y) for box in sorted(boxes(body, "Metal1"), key=lambda box: box.bottom)]
+    return south, north
+
+
+def capacitor(parent, side, x, y):
+    """A square cmim with its lower left at (x, y); the top plate (TopMetal1) and bottom plate (Metal5) boxes."""
+    cap = pcell(parent.layout(), "cmim", w=f"{side}u", l=f"{side}u")
+    place(parent, cap, x, y)
+    return moved(boxes(cap, "TopMetal1")[0], x, y), moved(boxes(cap, "Metal5")[0], x, y)
