@@ -160,12 +160,15 @@ def tap(parent, kind, x, y, w, l):
     return moved(boxes(tie, "Metal1")[0], x, y)
 
 
-def resistor(parent, kind, w, l, x, y):
-    """A rppd or rhigh body running north from (x, y); Metal1 boxes of its south and north ends."""
+def resistor(parent, kind, w, l, x, y, rotation=0):
+    """A rppd or rhigh body from (x, y), running north, or west when turned by 90 degrees.
+
+    Returns the Metal1 boxes of its two ends, the south or east one first."""
     body = pcell(parent.layout(), kind, w=f"{w}u", l=f"{l}u")
-    place(parent, body, x, y)
-    south, north = [moved(box, x, y) for box in sorted(boxes(body, "Metal1"), key=lambda box: box.bottom)]
-    return south, north
+    place(parent, body, x, y, rotation)
+    turn = pya.DCplxTrans(1.0, rotation, False, x, y)
+    ends = [turn * box for box in boxes(body, "Metal1")]
+    return sorted(ends, key=lambda box: (box.bottom, -box.left))
 
 
 def capacitor(parent, side, x, y):
