@@ -194,7 +194,7 @@ def draw(layout):
     # bias pins
     pins["vbp"] = [("Metal1", tail["gate"])]
     pins["vref"] = [("Metal1", reference_pair["gate"])]
-    pins["vdd"] = [("Metal1", ntie)]
+    pins["vdd"] = [("Metal4", pya.DBox(ntie.center().x - 0.2, vdd_y - 0.2, ntie.center().x + 0.2, vdd_y + 0.2))]
 
     # vss: pair ties to the mirror ties
     drop_x = mirror_x + 7.5
@@ -202,7 +202,10 @@ def draw(layout):
     rect(cell, "Metal1", mirror_tie.right - 0.5, mirror_tie.bottom, drop_x + 0.3, mirror_tie.top)
     via(cell, "Metal1", "Metal2", drop_x, ties.center().y, 1, 1)
     wire(cell, "Metal2", [(drop_x, mirror_tie.center().y), (drop_x, ties.center().y)], 0.4)
-    pins["vss"] = [("Metal1", ties)]
+    lane = columns[-1] + 5.4 + 3.8
+    rect(cell, "Metal1", ties.right - 0.5, ties.bottom, lane + 0.3, ties.top)
+    via(cell, "Metal1", "Metal4", lane, ties.center().y, 1, 1)
+    pins["vss"] = [("Metal4", pya.DBox(lane - 0.2, ties.center().y - 0.2, lane + 0.2, ties.center().y + 0.2))]
     return cell, pins
 
 

@@ -27,7 +27,8 @@ def draw(layout):
     # shunt across the axis, on the load-node track
     shunt_ends = resistor(cell, "rppd", *SHUNT, SHUNT[1] / 2, X_TRACK - SHUNT[0] / 2, rotation=90)
     ties = tap(cell, "ptap1", -2.5, X_TRACK - SHUNT[0] / 2 - 3.0, 5.0, 1)
-    pins["vss"] = [("Metal1", ties)]
+    via(cell, "Metal1", "Metal4", 0, ties.center().y, 1, 1)
+    pins["vss"] = [("Metal4", pya.DBox(-0.2, ties.center().y - 0.2, 0.2, ties.center().y + 0.2))]
 
     gate_ends = []
     supply_ends = []
@@ -52,7 +53,6 @@ def draw(layout):
              max(tie.right, inductor["source"].right), inductor["source"].top)
         rect(cell, "NWell", at(INDUCTOR_AT - 0.6), bleed["gate"].bottom - 0.6,
              at(BLEED_AT + 7.34 + 0.6), inductor["gate"].top + 0.6)
-        pins["vdd"].append(("Metal1", tie))
 
         # gate resistor north of the track, its load-node end at the bottom
         gate_resistor_x = at(GATE_RESISTOR_AT, INDUCTOR_GATE[0])
@@ -85,9 +85,11 @@ def draw(layout):
         wire(cell, "TopMetal1", [(shunt_end.center().x, X_TRACK), (at(X_EXIT), X_TRACK)], 1.64)
         via(cell, "TopMetal1", "TopMetal2", at(X_EXIT), X_TRACK, 1, 1)
         wire(cell, "TopMetal2", [(at(X_EXIT), X_TRACK), (at(X_EXIT), SOUTH_EDGE)], 2.0)
-        pins[f"x_{side}"] = [("TopMetal2", pya.DBox(at(X_EXIT) - 1.0, SOUTH_EDGE, at(X_EXIT) + 1.0, SOUTH_EDGE + 2.0))]
+        pins[f"x_{side}"] = [("TopMetal2", pya.DBox(at(X_EXIT) - 1.0, SOUTH_EDGE, at(X_EXIT) + 1.0, SOUTH_EDGE + 2.0)),
+                             ("TopMetal2", pya.DBox(at(X_EXIT) - 1.0, X_TRACK - 1.0, at(X_EXIT) + 1.0, X_TRACK + 1.0))]
         gate_ends.append(bleed["gate"])
         supply_ends.append((vdd_x, bleed["source"].center().y))
+        pins["vdd"].append(("Metal4", pya.DBox(vdd_x - 0.2, supply_ends[-1][1] - 0.2, vdd_x + 0.2, supply_ends[-1][1] + 0.2)))
 
     # supplies and bleed gates joined across the axis
     wire(cell, "Metal2", supply_ends, 0.4)
