@@ -1,13 +1,14 @@
 # BAW-loaded LNA: set-up, design runs and tests
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac noise sparam loops power startup tran
 
-.PHONY: setup gmid typical test pytest signoff twotone clean
+.PHONY: setup gmid typical test pytest signoff twotone clean layout layout-png
 
 setup: $(VENV)/.installed
 
@@ -30,7 +31,7 @@ test: gmid pytest signoff
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	cat signoff/pending
 
@@ -40,3 +41,10 @@ clean:
 # two-tone IIP3 of the transistor circuit, a long record kept out of CI
 twotone: setup
 	python3 tools/bench_here.py bench/twotone.py --corner tt --out build/runs/twotone-tt
+
+# drawn core, built from the layout script and never committed
+layout:
+	$(PYTHON_EXE) layout/lna_core.py build/gds/lna_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png
