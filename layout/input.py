@@ -58,13 +58,13 @@ def draw(layout):
     vcas = rect(cell, "Metal1", columns[0], vcas_strap.bottom, columns[-1] + 5.4, vcas_strap.top)
     pins["vcas"] = [("Metal1", vcas)]
 
-    # load nodes on TopMetal1, x_p straight up from its drains, x_n through Metal5 stubs
+    # load nodes on thin Metal5 tracks well apart, which couple far less than TopMetal1 side by side
     for x, y in x_taps["p"]:
-        via(cell, "Metal1", "TopMetal1", x, y, 1, 1)
-    for x, y in x_taps["n"]:
         via(cell, "Metal1", "Metal5", x, y, 1, 1)
-        wire(cell, "Metal5", [(x, y), (x, X_TRACK["n"])], 0.62)
-        via(cell, "Metal5", "TopMetal1", x, X_TRACK["n"], 1, 1)
+    for x, y in x_taps["n"]:
+        via(cell, "Metal1", "Metal3", x, y, 1, 1)
+        wire(cell, "Metal3", [(x, y), (x, X_TRACK["n"])], 0.5)
+        via(cell, "Metal3", "Metal5", x, X_TRACK["n"], 1, 1)
 
     # CM sense resistors, load-node end north
     sense = {}
@@ -73,7 +73,7 @@ def draw(layout):
         bottom = X_TRACK[side] - 0.28 - CM_SENSE[1]
         south, north = resistor(cell, "rhigh", *CM_SENSE, x, bottom)
         centre = north.center().x
-        via(cell, "Metal1", "TopMetal1", centre, middle(north), 1, 1)
+        via(cell, "Metal1", "Metal5", centre, middle(north), 1, 1)
         via(cell, "Metal1", "Metal2", centre, middle(south), 1, 1)
         wire(cell, "Metal2", [(centre, middle(south)), (centre, TRACKS["x_cm"])], 0.4)
         via(cell, "Metal2", "Metal3", centre, TRACKS["x_cm"], 1, 1)
@@ -81,8 +81,8 @@ def draw(layout):
     exits = {"p": columns[0] + 2.7, "n": columns[-1] + 2.7}
     for side in "pn":
         ends = [x for x, _ in x_taps[side]] + [sense[side], exits[side]]
-        wire(cell, "TopMetal1", [(min(ends) - 0.2, X_TRACK[side]), (max(ends) + 0.2, X_TRACK[side])], 1.64)
-        via(cell, "TopMetal1", "TopMetal2", exits[side], X_TRACK[side], 1, 1)
+        wire(cell, "Metal5", [(min(ends), X_TRACK[side]), (max(ends), X_TRACK[side])], 0.6)
+        via(cell, "Metal5", "TopMetal2", exits[side], X_TRACK[side], 1, 1)
         wire(cell, "TopMetal2", [(exits[side], X_TRACK[side]), (exits[side], TOP_EDGE)], 2.0)
         pins[f"x_{side}"] = [("TopMetal2", pya.DBox(exits[side] - 1.0, TOP_EDGE - 2.0, exits[side] + 1.0, TOP_EDGE))]
 
