@@ -70,8 +70,12 @@ def draw(layout):
         if not os.path.exists(os.path.join(os.path.dirname(os.path.abspath(__file__)), f"{name}.py")):
             continue
         block_cell, block_pins = importlib.import_module(name).draw(layout)
+        # flipped north to south when its load-node pins face away from the load
         bounds = block_cell.dbbox()
-        block_pins = placed(place(top, block_cell, -bounds.center().x, north - bounds.bottom), block_pins)
+        flip = any(box.center().y > bounds.center().y for _, box in block_pins.get("x_p", []))
+        bounds = pya.DCplxTrans(1.0, 0, flip, 0, 0) * bounds
+        instance = place(top, block_cell, -bounds.center().x, north - bounds.bottom, mirror=flip)
+        block_pins = placed(instance, block_pins)
         north = top.dbbox().top + NORTH_GAP
         for net in ("x_p", "x_n"):
             for pin in block_pins.get(net, [])[:1]:
