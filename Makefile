@@ -1,6 +1,7 @@
 # BAW-loaded LNA: set-up, design runs and tests
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -11,7 +12,7 @@ SIGNOFF_CORNERS := tt,slow_cold,slow_hot,fast_cold
 CROSSINGS := fast_hot_low,sf,fs,slow_bcs,fast_wcs
 CROSSING_BENCHES := ac noise loops startup stress follower_p1db bank_tune
 
-.PHONY: setup gmid typical test pytest signoff twotone crossings clean
+.PHONY: setup gmid typical test pytest signoff twotone crossings clean layout layout-png
 
 setup: $(VENV)/.installed
 
@@ -34,7 +35,7 @@ test: gmid pytest signoff
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	cat signoff/pending
 
@@ -53,3 +54,10 @@ crossings: setup
 	    > build/crossings/$$bench.txt 2>&1 || exit 1; \
 	  cat build/crossings/$$bench.txt; \
 	done
+
+# drawn core, built from the layout script and never committed
+layout:
+	$(PYTHON_EXE) layout/lna_core.py build/gds/lna_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png
