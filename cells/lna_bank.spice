@@ -2,11 +2,6 @@
 
 .subckt lna_bank x_p x_n b0 b1 b2 b3 b4 vdd vss
 
-* Load node bus
-* about 60 um of TopMetal1 per node across the bank and over to the core
-xwire_p x_p vss cparasitic c=8f
-xwire_n x_n vss cparasitic c=8f
-
 * Bits, b4 the MSB
 xbit0 x_p x_n b0 vdd vss lna_bank_bit units=1 fingers=1
 xbit1 x_p x_n b1 vdd vss lna_bank_bit units=2 fingers=2
@@ -53,13 +48,5 @@ xbias_n_0 sw_n bias_n_1 vss rhigh w=0.5u l=2u
 xbias_n_1 bias_n_1 bias_n_2 vss rhigh w=0.5u l=4u
 xbias_n_2 bias_n_2 bias_n_3 vss rhigh w=0.5u l=8u
 xbias_n_3 bias_n_3 inv vss rhigh w=0.5u l=18u
-
-* Wire loads
-* Metal5 bottom plates (0.9 fF a unit) and about 1 fF of routing
-xwire_sp sw_p vss cparasitic c={1f+units*0.9f}
-xwire_sn sw_n vss cparasitic c={1f+units*0.9f}
-* gate and inverter output routing
-xwire_g gate vss cparasitic c=1f
-xwire_i inv vss cparasitic c=1f
 
 .ends lna_bank_bit

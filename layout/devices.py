@@ -86,3 +86,15 @@ def bbox(cell):
 def shapes_on(cell, name):
     """All shapes of a layer in a cell and its children, as a merged region (dbu)."""
     return pya.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).merged()
+
+
+def label_pins(cell, pins):
+    """A label at the middle of every pin box, on its metal's text layer."""
+    for net, boxes in pins.items():
+        for name, box in boxes:
+            label(cell, name, net, box.center().x, box.center().y)
+
+
+def edge_pin(name, x1, y1, x2, y2):
+    """A (metal, DBox) pin entry, corners in um."""
+    return name, pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
