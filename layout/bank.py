@@ -16,7 +16,7 @@ CONNECT = 8.8       # switch nodes meet the bottom plates here
 BIT_HEIGHT = 13.3
 INVERTERS = (-5.0, -3.3)
 CHANNEL = {"vss": -1.7, "vdd": -0.9, "b0": -0.1, "b1": 0.7, "b2": 1.5, "b3": 2.3, "b4": 3.1}
-UNITS_X = 20.2      # first unit column, from the column edge
+UNITS_X = 0.9       # first unit column, from the column edge, over the bias line
 EDGE_PIN = 1.64
 
 
@@ -152,8 +152,7 @@ def bit(layout, units, fingers):
 def draw(layout):
     """The bank with x_p and x_n at the top edge, the code and supplies at the bottom edge."""
     cell = layout.create_cell("lna_bank")
-    width = 2 * (CENTRE + UNITS_X + (COLUMNS - 1) * PITCH + UNIT + 0.6)
-    middle = width / 2
+    middle = CENTRE + max(UNITS_X + (COLUMNS - 1) * PITCH + UNIT + 0.6, BIAS[3] + 1.36)
     y = 0.0
     for index, (units, fingers) in enumerate(BITS):
         place(cell, bit(layout, units, fingers), middle, y)
