@@ -69,6 +69,48 @@ about 775) 0.22 dB low against AC. The resonator check therefore uses 300 steps 
 period. The whole-circuit transient, at a loaded Q near 300, stays at 150 steps and agrees
 with AC within 0.03 dB at tt.
 
+Follower in an isolated well
+----------------------------
+The follower sat in a kit isolbox with its body on its source. To see what sign-off makes
+of it, we drew one follower finger (a 5 um by 0.13 um sg13_lv_nmos) inside a 6.5 um by
+9.5 um isolbox PCell with a ptap1 body tie to the source, contacts on three sides of the
+well ring for vdd and a ptap1 outside for vss, and gave it a two-line schematic (the finger
+and ``isolbox w=9.5u l=6.5u``) in a scratch configuration of kind analog.
+
+- ``signoff extract CONFIG follower_finger`` stopped at once with "Magic can't extract the
+  isolbox of follower_finger: name the project's own netlist as its 'extracted'". Magic
+  was not run, so there is no capacitance.
+- ``signoff run CONFIG --only drc,lvs`` passed drc once the p-well diffusion sat 1.24 um
+  inside the buried layer (nmosi.b) and 0.39 um from the well ring (nmosi.c). LVS failed
+  before any match with "in the schematic, xiso uses isolbox, which is neither a defined
+  subcircuit nor a device of the kit", with the note that the cell was extracted by the
+  kit's KLayout deck for its isolbox. A project netlist given as ``extracted`` has to
+  match this schematic too, so that route is closed as well.
+- With the isolbox line taken out of the schematic, the same layout matched (1 device,
+  5 ports) and pex wrote 2.9 fF of wiring. Magic put the body on ``out`` through the
+  p-well tie but wrote neither well junction, so about 0.4 fF sat between ``out`` and
+  ``vdd`` where the isolbox model carries tens of fF. LVS passes on such a layout while
+  the simulated netlist misses the well.
+
+The follower and its bias replica therefore have their body on the substrate (vss), with
+no isolbox and no ``.nodeset``.
+
+Bank wiring and the top of the tuning range
+-------------------------------------------
+The bank is one bit subcircuit with ``units`` and ``fingers`` parameters, placed five
+times. LVS accepts that form (75 devices and 9 ports match), and ``ac`` at tt read the
+same figures as the flat bank (gain 17.93 dB, 2435.8 to 2454.0 MHz). LVS refuses the
+estimated wire loads as ideal elements, so they are gone from the bank. Without them the
+range at tt is 2435.9 to 2455.2 MHz, centre at code 6.
+
+With the drawn and extracted bank in place of its schematic (other blocks still on their
+estimated loads), ``ac`` reads 2435.6 to 2452.9 MHz at tt and 2431.7 to 2449.7 MHz at
+slow_hot, where the top of the range misses 2450 MHz. Each load node carries 9.3 fF
+of bus and strap wiring to ground. The larger part is the switch's own Metal1: its
+interleaved source and drain strips couple the two switch nodes by about 0.53 fF a finger
+(8.6 fF in the MSB), which the schematic's estimates did not hold. At code 0 this cap
+sits in series with the large units, so nearly all of it loads the resonator.
+
 Known limits of the first cut
 -----------------------------
 These were found while sizing the blocks and are not fixed yet.
