@@ -1,5 +1,5 @@
 """Tuning bank: one bit cell with mirrored p and n halves, placed once for each bit."""
-from devices import edge_pin, layer, pcell, place, pya, rect, via
+from devices import edge_pin, pcell, place, rect, via
 
 UNIT = 4.6          # cap_cmim side
 PITCH = 6.2         # unit pitch, MIM space 1.6
