@@ -176,3 +176,15 @@ def capacitor(parent, side, x, y):
     cap = pcell(parent.layout(), "cmim", w=f"{side}u", l=f"{side}u")
     place(parent, cap, x, y)
     return moved(boxes(cap, "TopMetal1")[0], x, y), moved(boxes(cap, "Metal5")[0], x, y)
+
+
+def label_pins(cell, pins):
+    """A label at the middle of every pin box, on its metal's text layer."""
+    for net, boxes in pins.items():
+        for name, box in boxes:
+            label(cell, name, net, box.center().x, box.center().y)
+
+
+def edge_pin(name, x1, y1, x2, y2):
+    """A (metal, DBox) pin entry, corners in um."""
+    return name, pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
