@@ -35,11 +35,10 @@ xmn_r vref ibias vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=11.4u pd
 xmai_r vref vref vdd vdd sg13_lv_pmos w=3.33u l=0.13u ng=1 as=1.1p ad=1.1p ps=8u pd=8u
 xcref vref vdd cap_cmim w=10u l=10u
 
-* follower gate, one 5 um follower finger in its own isolated well on 7 kohm at 50 uA,
-* so the follower source sits at 0.35 V
+* follower gate, one 5 um follower finger on 7 kohm at 50 uA, so the follower source
+* sits at 0.35 V; its body is on the substrate like the follower's, so both see the same body effect
 xmp_f vgf vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=15.3p ad=15.3p ps=96.1u pd=96.1u
-xmfd vgf vgf nfs nfs sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=11.4u pd=11.4u
-xisof nfs vdd vss isolbox w=7u l=5u
+xmfd vgf vgf nfs vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=11.4u pd=11.4u
 xrfs nfs vss vss rppd w=1u l=26.6u
 xcgf vgf vss cap_cmim w=10u l=10u
 

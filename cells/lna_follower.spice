@@ -17,10 +17,8 @@ xrs coupled gate vss rppd w=2.6u l=1u
 
 * follower
 * gm/ID 13 and fT 17 GHz at 0.6 mA (10 uA/um, L 0.13), wide enough to hold vgf at 0.96 V at ss 1.08 V -40 C
-xmf drain gate out out sg13_lv_nmos w=60u l=0.13u ng=12 as=11.05p ad=11.05p ps=73.84u pd=73.84u
-* body on the source in an isolated p-well, worth 1.1 dB of gain and 35 mV of vgf
-* 10 x 12 um box, about 70 fF on out
-xiso out vdd vss isolbox w=10u l=12u
+* body on the substrate, because Magic cannot extract an isolated well
+xmf drain gate out vss sg13_lv_nmos w=60u l=0.13u ng=12 as=11.05p ad=11.05p ps=73.84u pd=73.84u
 * 450 ohm, drain at 0.79 V at ss 1.08 V, loop gain about 2 below 1 GHz
 xr3 vdd drain vss rppd w=2u l=3.2u
 
@@ -41,8 +39,4 @@ xw_drain drain vss cparasitic c=5f
 xw_fb_o fb_o vss cparasitic c=5f
 xw_fb_i fb_i vss cparasitic c=5f
 xw_out out vss cparasitic c=10f
-
-* The isolbox model's breakdown diodes can trap the first Newton solve in a false operating
-* point with the output below ground. These nodesets start it near the real one.
-.nodeset v(out)=0.35 v(drain)=0.8
 .ends lna_follower_side
