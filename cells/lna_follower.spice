@@ -32,11 +32,4 @@ xr5 vsink fb_i vss rhigh w=0.5u l=15u
 * gm/ID 11 at 0.6 mA (19 uA/um), gm 6.4 mS, Vdsat 0.19 V at its 0.35 V drain
 xms out fb_i vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.12p ad=6.12p ps=42.12u pd=42.12u
 
-* wire loads
-xw_coupled coupled vss cparasitic c=8f
-xw_gate gate vss cparasitic c=3f
-xw_drain drain vss cparasitic c=5f
-xw_fb_o fb_o vss cparasitic c=5f
-xw_fb_i fb_i vss cparasitic c=5f
-xw_out out vss cparasitic c=10f
 .ends lna_follower_side
