@@ -113,3 +113,46 @@ def run(main, name):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def extracted(env):
+    """True where the core comes as one flat extracted netlist, whose inner nets read xblock_net."""
+    text = env["netlist"].read_text().lower()
+    return ".subckt lna_core " in text and ".subckt lna_input " not in text
+
+
+def inner(env, path):
+    """Bench name of a net inside the core, given as block.net (e.g. xfollower.xp.drain)."""
+    return "xdut.xcore." + (path.replace(".", "_") if extracted(env) else path)
+
+
+def device_size(cell, instance, keys=("w", "l")):
+    """Sizes of an instance line in a cell's schematic, as written there."""
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == instance:
+            size = dict(word.split("=", 1) for word in words if "=" in word)
+            return tuple(size[key] for key in keys)
+    raise BenchError(f"no instance {instance} in cells/{cell}.spice")
+
+
+def resistor_copy(name, cell, instance, node):
+    """Bench lines for a copy of a resistor from vdd to a node, held at that node's voltage.
+
+    Devices of an extracted netlist have no names to probe, so a core resistor's current is
+    read from this copy, which has the same size, corner and voltage. Its current is
+    i(v{name}). A mismatch sample draws the copy apart from the original.
+    """
+    w, l = device_size(cell, instance)
+    return (f"x{name} vdd {name}_b 0 rppd w={w} l={l}\n"
+            f"v{name} {name}_b {name}_c 0\n"
+            f"e{name} {name}_c 0 {node} 0 1\n")
+
+
+def pmos_copy(name, cell, instance, gate, drain):
+    """Bench lines for a copy of a PMOS whose source and body are on vdd, at its gate and drain voltages."""
+    w, l, fingers = device_size(cell, instance, ("w", "l", "ng"))
+    return (f"x{name} {name}_d {name}_g vdd vdd sg13_lv_pmos w={w} l={l} ng={fingers}\n"
+            f"v{name} {name}_d {name}_c 0\n"
+            f"e{name} {name}_c 0 {drain} 0 1\n"
+            f"e{name}_g {name}_g 0 {gate} 0 1\n")

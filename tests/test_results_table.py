@@ -24,10 +24,10 @@ unit = "dB"
 """
 
 
-def write(tmp_path, records):
+def write(tmp_path, records, netlist="schematic"):
     (tmp_path / "limits.toml").write_text(LIMITS)
     (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
-    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},dB,schematic" for row, where, value in records]
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},dB,{netlist}" for row, where, value in records]
     (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
 
 
@@ -62,3 +62,22 @@ def test_garbled_value_fails(tmp_path):
     write(tmp_path, [("gain", "tt", "nonsense")])
     with pytest.raises(ValueError):
         results_table.table(tmp_path / "values.csv", tmp_path / "config.toml", "run")
+
+
+def test_netlist_column_names_the_source(tmp_path):
+    write(tmp_path, [("gain", "tt", 18.0), ("noise_figure", "tt", 6.0)], netlist="extracted")
+    text = results_table.table(tmp_path / "values.csv", tmp_path / "config.toml", "run")
+    assert cells(text, "gain")[-1] == "extracted"
+
+
+def test_second_configuration_adds_its_rows(tmp_path):
+    write(tmp_path, [("gain", "tt", 18.0)])
+    second = tmp_path / "second"
+    second.mkdir()
+    (second / "limits.toml").write_text('[[spec]]\nname = "core_gain"\nfigure = "ac.gain_db"\nmin = 15\n')
+    (second / "config.toml").write_text(f'include = "{second / "limits.toml"}"\n')
+    (second / "values.csv").write_text("row,where,value,unit,netlist\ncore_gain,slow_hot,16.5,dB,extracted\n")
+    text = results_table.table([tmp_path / "values.csv", second / "values.csv"],
+                               [tmp_path / "config.toml", second / "config.toml"], "run")
+    assert cells(text, "core_gain")[3:8] == ["", "", "16.5", "", "extracted"]
+    assert cells(text, "gain")[3] == "18"
