@@ -6,19 +6,24 @@ from lna_bench import centre_search, control, deck, environment, figure, read_wr
 from lnameas.centre import find_centre
 
 LOAD = "xdut.xcore.xload"
+TRIM = f"@n.{LOAD}.xmtrim_p.nsg13_lv_pmos"
+# operating-point records as ngspice expressions
 RECORDS = {
-    "i_input_ua": "@n.xdut.xcore.xinput.xmin_p.nsg13_lv_nmos[ids]",
-    "i_ai_ua": f"@n.{LOAD}.xmai_p.nsg13_lv_pmos[ids]",
-    "i_bleed_ua": f"@n.{LOAD}.xmbl_p.nsg13_lv_pmos[ids]",
-    "i_follower_ua": "@n.xdut.xcore.xfollower.xp.xmf.nsg13_lv_nmos[ids]",
+    "i_input_ua": "abs(@n.xdut.xcore.xinput.xmin_p.nsg13_lv_nmos[ids])*1e6",
+    "i_ai_ua": f"abs(@n.{LOAD}.xmai_p.nsg13_lv_pmos[ids])*1e6",
+    # the CM reference replica is a sixth of the active inductor
+    "i_ai_set_ua": "6*abs(@n.xdut.xbias.xmai_r.nsg13_lv_pmos[ids])*1e6",
+    "i_trim_ua": f"abs({TRIM}[ids])*1e6",
+    "trim_vsd_margin_v": f"abs({TRIM}[vds])-abs({TRIM}[vdss])",
+    "i_follower_ua": "abs(@n.xdut.xcore.xfollower.xp.xmf.nsg13_lv_nmos[ids])*1e6",
 }
 
 
 def records(env, code, centre_hz):
     """Operating point and load impedance at the centre code, for the record."""
     folder = env["folder"] / "centre"
-    prints = "\n".join(f'let rec = abs({vector})*1e6\necho "{name} = $&rec"'
-                       for name, vector in RECORDS.items())
+    prints = "\n".join(f'let rec = {expression}\necho "{name} = $&rec"'
+                       for name, expression in RECORDS.items())
     body = """
 .param zdrive=0
 ixl_p 0 x_p dc 0 ac {zdrive}

@@ -32,7 +32,7 @@ xdut g_p g_n s_p s_n x_p x_n out_p out_n b0 b1 b2 b3 b4 ibias vdd 0 lna_top
 .option reltol=1e-3
 .control
 set num_threads=1
-save x_p x_n out_p out_n xdut.vg xdut.vcas xdut.vref xdut.vbp xdut.vgf xdut.vsink xdut.cmc @n.xdut.xcore.xload.xmai_p.nsg13_lv_pmos[ids] @n.xdut.xcore.xload.xmbl_p.nsg13_lv_pmos[ids]
+save x_p x_n out_p out_n xdut.vg xdut.vcas xdut.vref xdut.vbp xdut.vgf xdut.vsink xdut.cmc @n.xdut.xcore.xload.xmai_p.nsg13_lv_pmos[ids] @n.xdut.xcore.xload.xmtrim_p.nsg13_lv_pmos[ids]
 tran 20p 1.2u 0 20p uic
 let xcm = (v(x_p)+v(x_n))/2
 let ocm = (v(out_p)+v(out_n))/2
@@ -54,7 +54,7 @@ let final = v(xdut.cmc)[last]
 echo "cmc_final_v = $&final"
 let final = abs(@n.xdut.xcore.xload.xmai_p.nsg13_lv_pmos[ids][last])*1e6
 echo "ai_final_ua = $&final"
-let final = abs(@n.xdut.xcore.xload.xmbl_p.nsg13_lv_pmos[ids][last])*1e6
-echo "bleed_final_ua = $&final"
+let final = abs(@n.xdut.xcore.xload.xmtrim_p.nsg13_lv_pmos[ids][last])*1e6
+echo "trim_final_ua = $&final"
 .endc
 .end

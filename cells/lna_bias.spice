@@ -1,6 +1,6 @@
 * LNA bias: mirror from the 50 uA bench current and the replicas that set the core
 
-.subckt lna_bias ibias vg vcas vref vbp vgf vsink vdd vss
+.subckt lna_bias ibias cmc vg vcas vref vbp vgf vsink vdd vss
 
 * reference, 50 uA at gm/ID 10, L 1 for mirror accuracy
 xmref ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.6p ad=2.6p ps=17u pd=17u
@@ -15,14 +15,35 @@ xrbp pdiode vbp vss rppd w=0.5u l=2u
 xcbp vbp vdd cap_cmim w=10u l=10u
 xwp pdiode vss cparasitic c=5f
 
-* input replica, two 3.5 um fingers of the pair's 40, with its cascode, at 50 uA
-* The cascode replica gives the replica the pair's own Vds. At start-up the 50 uA
+* input replica, two 3.5 um fingers of the pair's 40, with its cascode
+* The 100 uA source feeds it and the servo sink below, which leaves it near 50 uA.
+* The cascode replica gives the replica the pair's own Vds. At start-up the source
 * also charges the 7 pF of DC blocks behind the gate resistors.
-xmp_g vg vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=15.3p ad=15.3p ps=96.1u pd=96.1u
+xmp_g vg vbp vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=29.2p ad=29.2p ps=184.2u pd=184.2u
 xmrc vg vcas nrep vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.3p ad=1.3p ps=9.5u pd=9.5u
 xmrg nrep vg vss vss sg13_lv_nmos w=7u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.5u pd=12.5u
 * 150 fF holds the replica's node against the gate-resistor currents at start-up
 xcvg vg vss cap_cmim w=10u l=10u
+
+* trim servo
+* A 1/32 copy of one load trim (half its width per length, 32 times its degeneration)
+* is held against a 3.4 uA reference on ntf. The capacitor on ntf integrates the
+* difference and sets the current that the sink takes from the input replica, so a
+* trim above its set value lowers the pair current. The trims settle at 88 to 93 uA
+* over the corners, whatever VSG/R_L and the replica's offset ask of the pair.
+xmtrim_r ntf cmc str vdd sg13_lv_pmos w=0.75u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xrstr vdd str vss rppd w=0.5u l=45u
+xmtref ntf ibias vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.43p ad=0.43p ps=3.18u pd=3.18u
+* sink, 30 to 85 uA, 2 kohm of degeneration keeps its gm near 0.25 mS
+xmts vg ntf nts vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+xrts nts vss vss rppd w=1u l=7.5u
+* 1.7 pF puts the integrator well below the 12 to 20 MHz CMFB crossing.
+* It returns to a quarter-scale copy of the sink at 12.5 uA rather than to ground,
+* so ntf starts near its final level at power-up.
+xctf ntf nbase cap_cmim w=34u l=34u
+xmp_b nbase vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=4.3p ad=4.3p ps=28.4u pd=28.4u
+xmbd nbase nbase nbs vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrbd nbs vss vss rppd w=0.5u l=15.4u
 
 * cascode gate, VGS of a pair-density diode plus 0.2 V on 16 kohm
 xmp_c vcas vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=4.3p ad=4.3p ps=28.4u pd=28.4u
@@ -42,9 +63,9 @@ xmfd vgf vgf nfs vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=11.4u pd=
 xrfs nfs vss vss rppd w=1u l=26.6u
 xcgf vgf vss cap_cmim w=10u l=10u
 
-* follower sink, one 4 um finger of the sink's 8 at 88 uA
+* follower sink, one 4 um finger of the sink's 8 at 75 uA
 * The 7:1 current ratio against the 8:1 width makes up for the diode's 0.6 V drain.
-xmp_s vsink vbp vdd vdd sg13_lv_pmos w=140u l=0.5u ng=14 as=25.5p ad=25.5p ps=160.2u pd=160.2u
+xmp_s vsink vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12 as=22.1p ad=22.1p ps=137.5u pd=137.5u
 xmsd vsink vsink vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 xcsink vsink vss cap_cmim w=10u l=10u
 .ends lna_bias

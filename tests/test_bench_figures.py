@@ -96,11 +96,11 @@ def test_noise_device_totals_leave_out_parts():
         "onoise_spectrum": np.array([0, 5.0, 0]),
         "onoise_n.xdut.xcore.xinput.xmin_p.nsg13_lv_nmos": np.array([0, 3.0, 0]),
         "onoise_n.xdut.xcore.xinput.xmin_p.nsg13_lv_nmos_idid": np.array([0, 2.9, 0]),
-        "onoise_n.xdut.xcore.xload.xrsh.nr1": np.array([0, 4.0, 0]),
-        "onoise_n.xdut.xcore.xload.xrsh.nr1_body thermal noise": np.array([0, 4.0, 0]),
+        "onoise_n.xdut.xcore.xload.xrl_p.nr1": np.array([0, 4.0, 0]),
+        "onoise_n.xdut.xcore.xload.xrl_p.nr1_body thermal noise": np.array([0, 4.0, 0]),
     }
     totals = noise.device_totals(vectors)
-    assert totals == {"n.xdut.xcore.xinput.xmin_p.nsg13_lv_nmos": 3.0, "n.xdut.xcore.xload.xrsh.nr1": 4.0}
+    assert totals == {"n.xdut.xcore.xinput.xmin_p.nsg13_lv_nmos": 3.0, "n.xdut.xcore.xload.xrl_p.nr1": 4.0}
 
 
 @pytest.mark.parametrize("device, group", [
@@ -109,8 +109,10 @@ def test_noise_device_totals_leave_out_parts():
     ("n.xdut.xcore.xinput.xmcm_a.nsg13_lv_pmos", "cmfb"),
     ("n.xdut.xcore.xload.xmai_p.nsg13_lv_pmos", "active_inductor"),
     ("n.xdut.xcore.xload.xrai_n.nr1", "active_inductor"),
-    ("n.xdut.xcore.xload.xmbl_p.nsg13_lv_pmos", "bleed"),
-    ("n.xdut.xcore.xload.xrsh.nr1", "shunt"),
+    ("n.xdut.xcore.xload.xmtrim_p.nsg13_lv_pmos", "trim"),
+    ("n.xdut.xcore.xload.xrst_n.nr1", "trim"),
+    ("n.xdut.xcore.xload.xmx_n.nsg13_lv_pmos", "cross_coupled"),
+    ("n.xdut.xcore.xload.xrl_p.nr1", "load_resistor"),
     ("r.xenv.xlg_p.rcoil", "coils"),
     ("r.xbaw.xbvd.r1", "resonator"),
     ("n.xdut.xcore.xfollower.xp.xmf.nsg13_lv_nmos", "follower"),
