@@ -13,6 +13,7 @@ RECORDS = {
     "i_ai_ua": f"abs(@n.{LOAD}.xmai_p.nsg13_lv_pmos[ids])*1e6",
     # the CM reference replica is a sixth of the active inductor
     "i_ai_set_ua": "6*abs(@n.xdut.xbias.xmai_r.nsg13_lv_pmos[ids])*1e6",
+    "i_ai_error_pct": f"100*(abs(@n.{LOAD}.xmai_p.nsg13_lv_pmos[ids])/(6*abs(@n.xdut.xbias.xmai_r.nsg13_lv_pmos[ids]))-1)",
     "i_trim_ua": f"abs({TRIM}[ids])*1e6",
     "trim_vsd_margin_v": f"abs({TRIM}[vds])-abs({TRIM}[vdss])",
     "i_follower_ua": "abs(@n.xdut.xcore.xfollower.xp.xmf.nsg13_lv_nmos[ids])*1e6",

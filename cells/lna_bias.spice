@@ -45,9 +45,11 @@ xmp_b nbase vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=4.3p ad=4.3p ps=28.4u 
 xmbd nbase nbase nbs vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrbd nbs vss vss rppd w=0.5u l=15.4u
 
-* cascode gate, VGS of a pair-density diode plus 0.2 V on 16 kohm
+* cascode gate, VGS of a pair-density diode plus 0.22 V on 18 kohm
+* The servo runs the pair at up to 1.28 mA at ss, bcs, -40 C, 1.08 V, and the extra 25 mV
+* splits the 0.43 V at x more evenly between the pair and the cascode there.
 xmp_c vcas vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=4.3p ad=4.3p ps=28.4u pd=28.4u
-xrcas vcas ncas vss rppd w=0.5u l=30.8u
+xrcas vcas ncas vss rppd w=0.5u l=34.6u
 xmcd ncas ncas vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.6p ad=0.6p ps=5u pd=5u
 xccas vcas vss cap_cmim w=10u l=10u
 

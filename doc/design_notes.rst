@@ -38,8 +38,10 @@ Follower gate stopper noise
 ---------------------------
 The 330 ohm gate stopper that kept the follower's input conductance near zero raised the
 follower's share of the noise factor to 0.76 at tt, and NF reached 7.32 dB at slow_hot.
-A 127 ohm stopper brings slow_hot to 6.94 dB, and the least load-node conductance stays
-above 1.3 mS at every corner (loops).
+A 127 ohm stopper brought slow_hot to 6.94 dB. Once the load resistors had taken the
+bleed's place the stopper was the follower's largest noise source, and it is now 40 ohm:
+the follower's share at slow_hot fell from 0.57 to 0.31 (noise), and the least load-node
+conductance is still 0.99 mS or more at every corner (loops).
 
 Start-up slower than 500 ns
 ---------------------------
@@ -69,6 +71,82 @@ about 775) 0.22 dB low against AC. The resonator check therefore uses 300 steps 
 period. The whole-circuit transient, at a loaded Q near 300, stays at 150 steps and agrees
 with AC within 0.03 dB at tt.
 
+Load resistors and the range of the CMFB trim
+---------------------------------------------
+The bleed made 1.4 of the noise factor at slow_hot, so the load now carries most of the
+pair current in a 730 ohm resistor to VDD on each side, and a small CMFB-driven PMOS
+trims the rest. The resistor replaces the differential shunt as the load's loss. Its
+current is VSG/R_L, though, and VSG runs from 0.45 V (ff, 85 C) to 0.65 V (ss, -40 C)
+while rppd spreads by about 10 %. With the pair current set by its replica alone, the
+trim would have to cover everything between the pair current and VSG/R_L plus the active
+inductor, and at ss, bcs, -40 C and 1.08 V it cuts off.
+
+Our first answer was a proportional servo: a 1/8 copy of the trim on ``cmc`` took current
+from the input replica's source through a mirror, with a 200 kohm and 2 pF filter. At a
+loop gain of 10 the trim still ran from 66 uA (ss, bcs, -40 C, 1.08 V) to 153 uA (ff,
+wcs, 85 C, 1.32 V), and at 20 from 79 to 136 uA, because the replica's PMOS source
+itself moves by 10 % over the corners (operating point, six corners). Worse, the loops
+bench read a CMFB margin of 42 degrees at 4 MHz at tt and the start-up bench 1.2 us at
+slow_cold. The small trims give the direct CMFB path an eighth of the bleed's gm, so that
+path crosses near 4.6 MHz, right where the servo's filter pole sat, and the filter also
+slews slowly at power-up.
+
+Integrating trim servo
+----------------------
+The servo in ``lna_bias`` now integrates: a 1/32 copy of one trim and a 3.4 uA reference
+meet on ``ntf``, and the capacitor there sets the current that a degenerated sink takes
+from the input replica. The trims sit at 88 to 93 uA at all four corners and at both
+crossings above, and a replica offset no longer reaches them.
+
+With 8 pF on ``ntf`` and the 2 pF CMFB capacitor the loops bench read 34 to 50 degrees
+(34 at fast_cold), and start-up took 0.9 to 1.2 us at every corner, because the
+integrator sat close to the direct path's crossing and ``ntf`` started from 0 V, so the
+pair came up with too much current and the CMFB output railed. The CMFB capacitor is now
+0.3 pF, which moves the crossing to 12 to 20 MHz, the integrator has 1.7 pF, and that
+capacitor returns to a quarter-scale copy of the sink instead of ground, so ``ntf``
+starts near its final level. Loops now reads 67 to 83 degrees and start-up 170 to
+420 ns, with slow_cold the slowest. Of 1.2, 1.7, 2.4 and 3.5 pF on ``ntf``, 1.7 pF gives
+the shortest start-up over slow_cold and slow_hot together, so there is little room to
+trade margin for speed here.
+
+Active-inductor current at the fast corners
+-------------------------------------------
+With the servo holding the trim current, ``cmc`` sits wherever the trim needs it, 0.34 V
+above the CMFB amplifier's balanced output at fast_cold. The amplifier's gain of about 27
+turns that into 13 mV of offset on the load common mode, and the active inductor carried
+147 uA against 174 uA asked by its replica (-15.6 %). A 0.8 kohm source resistor on each
+trim lowers ``cmc`` by 70 mV at every corner, and the active inductor is now within
+-12 % and +12 % of its replica at the four corners and both crossings (ac and operating
+point). With the narrower trim described below, the degeneration also brought the trim's
+share of the noise factor at slow_hot from 0.29 to 0.13 (noise).
+
+Gain lost to the follower's body tie
+------------------------------------
+With its body on the substrate the follower loses about 1.3 dB to the body effect, and
+the local feedback through the sink cannot make that up, since it only divides the load
+term. The load resistors alone left the gain at 16.4 dB at tt and 15.7 dB at fast_cold
+(ac). A 20 kohm active-inductor gate resistor in place of 5.2 kohm cuts its loss at
+2.45 GHz to about a quarter and gave 0.4 dB. The rest comes from a cross-coupled PMOS
+pair at the active inductor's density, 4 um per device, which puts -0.35 mS on each
+side in the differential mode and acts as a diode in the common mode. Gain is now 17.4
+to 18.8 dB over the corners. The pair is new to the architecture and has not had the
+independent review that the load change had. Its noise share is 0.10 at slow_hot, and
+the least load-node conductance without the resonator stays at 0.99 mS or more.
+
+Top of the tuning range at slow_hot
+-----------------------------------
+Dropping the 80 um bleed raised the top of the range at slow_hot from 2450.6 to
+2451.7 MHz (ac, slow_hot), short of the 2453 MHz that would leave layout 2 MHz. The
+cross-coupled pair that wins back the gain adds 13 fF per node and took it to
+2450.8 MHz. A trim of 12 um by 0.5 um in place of 24 um by 1 um (8 fF) and a follower of
+50 um in place of 60 um (7 fF) bring it to 2451.3 MHz. Two further attempts failed.
+Taking the 38 fF gate capacitor off the active inductor gained 0.2 MHz at 20 kohm and
+0.4 MHz at 15 kohm, but the active inductor's loss rose so much that gain at slow_hot fell
+from 18.75 to 17.37 and 17.28 dB. Bank switches of half the width, tried on an
+uncommitted copy of the bank cell, gained 0.7 MHz and cost 0.35 dB, because the wiring at
+the switch nodes makes most of the bank's load at code 0. About 60 fF per node would still
+have to go, more than the load, the follower and the trims can give.
+
 Known limits of the first cut
 -----------------------------
 These were found while sizing the blocks and are not fixed yet.
@@ -76,15 +154,13 @@ These were found while sizing the blocks and are not fixed yet.
 - The bank adds 0.31 to 0.79 mS per side at code 31 (0.11 to 0.23 mS at the centre
   codes), well above the 0.1 mS that would keep its loss small. A wider switch lowers the
   loss but adds fixed capacitance at code 0, which pulls the top of the range down.
-- The fixed capacitance per load node is well above the plan's 250 fF, since the bank
-  alone adds about 115 fF at code 0 and the follower 55 fF. The top of the tuning range
-  at slow_hot is 2450.6 MHz, so any capacitance that layout adds must be won back.
-- The bleed is the largest noise source (1.1 of the noise factor at tt, 1.4 at slow_hot),
-  which leaves NF at 7.0 dB at slow_hot against 7.5 dB.
+- The fixed capacitance per load node is about 305 fF at slow_hot, well above the plan's
+  250 fF, and the bank alone adds 122 fF of it at code 0. The top of the tuning range at
+  slow_hot is 2451.3 MHz, and 2450.6 MHz with 20 fF more per node.
+- At ss, bcs, -40 C and 1.08 V the servo raises the pair current to 1.28 mA, and the
+  input device has 0.13 V of drain voltage against a saturation voltage of 0.15 V, even
+  with the cascode gate 25 mV higher than before.
 - An off bank switch sees VDD plus the signal swing across its gate oxide, about 1.41 V
   at fast_cold at the IIP3 test levels. Device voltages are not checked by any bench.
-- The plan's 0.8 V follower gate is not reachable at 0.6 mA; the gate sits at 0.84 to
-  0.97 V over the corners, and the PMOS feeding its replica has 0.12 V at slow_cold.
-- The follower's isolated-well model can start the first operating-point solve in a false
-  state with the output below ground. A ``.nodeset`` inside the follower cell starts it
-  near the real solution, and every deck that includes the cell relies on it.
+- The plan's 0.8 V follower gate is not reachable at 0.6 mA; the gate sits at 0.92 to
+  0.97 V over the corners, and the PMOS feeding its replica has 0.11 V at slow_cold.

@@ -18,23 +18,23 @@ not built, so the rows that judge the model, the extracted core and the layout a
 ```
               vdd ──┬──────────────────┬─────────────────────────────────┐
          [active inductor]     [active inductor]                         │
-         [+ CMFB-held bleed]   [+ CMFB-held bleed]                       │
+         [+ R_L, CMFB trim]    [+ R_L, CMFB trim]                        │
                     │ x_p          x_n │   BAW off-chip (pads, bond wires)│
  g_p ─Lg─┤Cdc├─ M_in + cascode ────────┼── x_p ──┤BAW├── x_n             │
- g_n ─Lg─┤Cdc├─ M_in + cascode ────────┘   1.6 kohm shunt, 5-bit bank    │
+ g_n ─Lg─┤Cdc├─ M_in + cascode ────────┘   cross-coupled pair, 5-bit bank│
  s_p, s_n ─Ls─ gnd                             │                         │
                                     [feedback source followers] ── out_p, out_n (200 fF)
- CMFB: x_cm ── amplifier (vref) ── cmc ── bleed gates
- lna_bias: ibias 50 uA ── vg, vcas, vref, vbp, vgf, vsink
+ CMFB: x_cm ── amplifier (vref) ── cmc ── trim gates
+ lna_bias: ibias 50 uA ── vg, vcas, vref, vbp, vgf, vsink; trim servo from cmc to vg
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | lna_input | `cells/lna_input.spice` | DC blocks, gate bias, cascoded NMOS pair, CM sense, CMFB amplifier |
-| lna_load | `cells/lna_load.spice` | PMOS active inductors, CMFB-held PMOS bleeds, 1.6 kohm differential shunt |
+| lna_load | `cells/lna_load.spice` | PMOS active inductors, load resistors to VDD, degenerated CMFB trims, cross-coupled PMOS pair |
 | lna_bank | `cells/lna_bank.spice` | 5-bit binary cap_cmim bank with NMOS switches, per-bit inverters and bias lines |
 | lna_follower | `cells/lna_follower.spice` | AC-coupled feedback source followers |
-| lna_bias | `cells/lna_bias.spice` | mirror from the 50 uA bench current and the replicas for every bias |
+| lna_bias | `cells/lna_bias.spice` | mirror from the 50 uA bench current, the replicas for every bias, and the servo that holds the trim current through the pair bias |
 | lna_core | `cells/lna_core.spice` | the four core blocks with the CMFB and follower loops on pin pairs |
 | lna_top | `cells/lna_top.spice` | core and bias, loop pin pairs joined |
 
