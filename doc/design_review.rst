@@ -6,7 +6,8 @@ worked cases by hand and with small linear estimates and ran no transistor simul
 second reading of the plan and the specification found three more cases (S1 to S3), also
 without simulation. The table keeps each finding, how the built circuit answers it, and the
 test or run that now covers it. Figures are from ``signoff run signoff/baw_lna.toml`` on the
-schematic of the first transistor cut.
+schematic of the first transistor cut, except in R1, R3 and R7, whose figures are from
+``signoff sim`` at the four corners on the schematic after the load change.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +22,12 @@ schematic of the first transistor cut.
      - Gain, noise and linearity assumed different input gm. With 8 mS of input gm and the
        PMOS load the NF reached 7.3 to 8.3 dB at slow_hot.
      - serious
-     - Input pair at gm/ID 15 near 1.1 mA, 1.6 kohm differential shunt, active inductor at
-       0.16 mA. Gain 17.1 to 18.5 dB, NF 5.1 to 7.0 dB. The bleed's share of the noise
-       factor (1.1 at tt, 1.4 at slow_hot) is well above the plan's budget, so the NF
-       margin at slow_hot is only 0.5 dB.
-     - noise bench at every corner with each device group's share (``f_bleed`` and the
-       others); ac bench at every corner
+     - Input pair at gm/ID 15 near 1.0 to 1.1 mA, active inductor at 0.16 mA. A 730 ohm
+       resistor to VDD per side carries most of the pair current and is the load's loss,
+       and a small degenerated PMOS trim, held near 90 uA by a servo in lna_bias, takes
+       the rest, so there is no bleed. Gain 17.4 to 18.8 dB, NF 3.8 to 5.4 dB.
+     - noise bench at every corner with each device group's share (``f_load_resistor``,
+       ``f_trim`` and the others); ac bench at every corner
    * - R2
      - The follower had no headroom and compressed at 27 to 36 mV.
      - serious
@@ -40,8 +41,8 @@ schematic of the first transistor cut.
      - The follower's negative input conductance could beat the resonator's loss at code 0
        and make the stage oscillate near 2.46 GHz.
      - serious
-     - 127 ohm gate stopper and 8.4 kohm gate bias in the follower, small R3. The least
-       load-node conductance without the resonator is positive at every corner.
+     - 40 ohm gate stopper and 8.4 kohm gate bias in the follower, small R3. The least
+       load-node conductance without the resonator is 0.99 mS or more at every corner.
      - loops bench prints ``g_load_min_ms``, held by the project row
        ``load_conductance`` and a goal of zero or more
    * - R4
@@ -70,10 +71,10 @@ schematic of the first transistor cut.
        nine times its current and rails the CMFB.
      - moderate
      - ``vref`` is VDD less the VSG of a 1/6 replica at 25 uA. The active inductor carries
-       155 to 163 uA at every corner.
-     - ac bench prints ``i_ai_ua``, ``i_bleed_ua`` and ``cmc_v`` (project row
-       ``active_inductor_current``); startup prints ``ai_final_ua``, ``bleed_final_ua`` and
-       ``cmc_final_v``; loops prints
+       154 to 166 uA at every corner, within 12 % of its replica.
+     - ac bench prints ``i_ai_ua``, ``i_ai_error_pct``, ``i_trim_ua`` and ``cmc_v`` (project
+       row ``active_inductor_current``); startup prints ``ai_final_ua``, ``trim_final_ua``
+       and ``cmc_final_v``; loops prints
        ``cmc_headroom_v`` (project row ``cmfb_headroom``); the planted fault
        ``tests/faults/cmfb_inputs_swapped.patch`` is caught by ``active_inductor_current``
    * - R8
