@@ -2,21 +2,33 @@
 """ac bench: centre search over the 32 codes, then gain, rejection and tuning."""
 import numpy as np
 
-from lna_bench import centre_search, control, deck, environment, figure, read_wrdata, run, run_deck
+from lna_bench import (centre_search, control, deck, environment, figure, inner, pmos_copy, read_wrdata,
+                       resistor_copy, run, run_deck)
 from lnameas.centre import find_centre
 
-LOAD = "xdut.xcore.xload"
-TRIM = f"@n.{LOAD}.xmtrim_p.nsg13_lv_pmos"
+# The core's devices have no names in an extracted netlist, so its currents are read from
+# bench copies held at the same terminal voltages, or from the bench's own coils.
+COPY = "@n.xcopy_trim.nsg13_lv_pmos"
+REPLICA = "abs(@n.xdut.xbias.xmai_r.nsg13_lv_pmos[ids])"
+
+
+def copies(env):
+    return (pmos_copy("copy_ai", "lna_load", "xmai_p", "x_p", "x_p")
+            + resistor_copy("copy_trim_source", "lna_load", "xrst_p", inner(env, "xload.st_p"))
+            + pmos_copy("copy_trim", "lna_load", "xmtrim_p", "xdut.cmc", "x_p", inner(env, "xload.st_p"))
+            + resistor_copy("copy_r3", "lna_follower", "xr3", inner(env, "xfollower.xp.drain")))
+
+
 # operating-point records as ngspice expressions
 RECORDS = {
-    "i_input_ua": "abs(@n.xdut.xcore.xinput.xmin_p.nsg13_lv_nmos[ids])*1e6",
-    "i_ai_ua": f"abs(@n.{LOAD}.xmai_p.nsg13_lv_pmos[ids])*1e6",
+    "i_input_ua": "abs(l.xenv.xls_p.lcoil#branch)*1e6",
+    "i_ai_ua": "abs(i(vcopy_ai))*1e6",
     # the CM reference replica is a sixth of the active inductor
-    "i_ai_set_ua": "6*abs(@n.xdut.xbias.xmai_r.nsg13_lv_pmos[ids])*1e6",
-    "i_ai_error_pct": f"100*(abs(@n.{LOAD}.xmai_p.nsg13_lv_pmos[ids])/(6*abs(@n.xdut.xbias.xmai_r.nsg13_lv_pmos[ids]))-1)",
-    "i_trim_ua": f"abs({TRIM}[ids])*1e6",
-    "trim_vsd_margin_v": f"abs({TRIM}[vds])-abs({TRIM}[vdss])",
-    "i_follower_ua": "abs(@n.xdut.xcore.xfollower.xp.xmf.nsg13_lv_nmos[ids])*1e6",
+    "i_ai_set_ua": f"6*{REPLICA}*1e6",
+    "i_ai_error_pct": f"100*(abs(i(vcopy_ai))/(6*{REPLICA})-1)",
+    "i_trim_ua": "abs(i(vcopy_trim_source))*1e6",
+    "trim_vsd_margin_v": f"abs({COPY}[vds])-abs({COPY}[vdss])",
+    "i_follower_ua": "abs(i(vcopy_r3))*1e6",
 }
 
 
@@ -25,7 +37,7 @@ def records(env, code, centre_hz):
     folder = env["folder"] / "centre"
     prints = "\n".join(f'let rec = {expression}\necho "{name} = $&rec"'
                        for name, expression in RECORDS.items())
-    body = """
+    body = copies(env) + """
 .param zdrive=0
 ixl_p 0 x_p dc 0 ac {zdrive}
 ixl_n 0 x_n dc 0 ac {-zdrive}

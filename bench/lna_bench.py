@@ -149,10 +149,16 @@ def resistor_copy(name, cell, instance, node):
             f"e{name} {name}_c 0 {node} 0 1\n")
 
 
-def pmos_copy(name, cell, instance, gate, drain):
-    """Bench lines for a copy of a PMOS whose source and body are on vdd, at its gate and drain voltages."""
+def pmos_copy(name, cell, instance, gate, drain, source="vdd"):
+    """Bench lines for a copy of a PMOS with its body on vdd, held at its terminal voltages.
+
+    Its drain current is i(v{name}), and its own operating point is @n.x{name}.nsg13_lv_pmos.
+    """
     w, l, fingers = device_size(cell, instance, ("w", "l", "ng"))
-    return (f"x{name} {name}_d {name}_g vdd vdd sg13_lv_pmos w={w} l={l} ng={fingers}\n"
-            f"v{name} {name}_d {name}_c 0\n"
-            f"e{name} {name}_c 0 {drain} 0 1\n"
-            f"e{name}_g {name}_g 0 {gate} 0 1\n")
+    lines = (f"x{name} {name}_d {name}_g {name}_s vdd sg13_lv_pmos w={w} l={l} ng={fingers}\n"
+             f"v{name} {name}_d {name}_c 0\n"
+             f"e{name} {name}_c 0 {drain} 0 1\n"
+             f"e{name}_g {name}_g 0 {gate} 0 1\n")
+    if source == "vdd":
+        return lines.replace(f" {name}_s vdd ", " vdd vdd ")
+    return lines + f"e{name}_s {name}_s 0 {source} 0 1\n"

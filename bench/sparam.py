@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """sparam bench: centre search, then .sp with four DC-blocked ports, S11dd and Rollett K."""
-from lna_bench import BenchError, centre_search, control, deck, environment, figure, read_wrdata, run, run_deck
+from lna_bench import (BenchError, centre_search, control, deck, environment, figure, inner, read_wrdata,
+                       resistor_copy, run, run_deck)
 from lnameas.centre import find_centre
 from lnameas.sparam import least_k, mixed_mode, s11dd_db, s_matrix, write_touchstone
 
@@ -17,18 +18,16 @@ vport4 pn4 0 dc 0 ac 1 portnum 4 z0 50
 """
 
 
-FOLLOWER_CURRENT = "@n.xdut.xcore.xfollower.xp.xmf.nsg13_lv_nmos[ids]"
-
-
 def follower_current(env, code, body, name, source):
-    """Follower current at the operating point, in uA."""
+    """Follower current at the operating point, in uA, from a bench copy of its drain resistor."""
+    body += resistor_copy("copy_r3", "lna_follower", "xr3", inner(env, "xfollower.xp.drain"))
     control = f"""
 .control
 set num_threads=1
 alterparam code = {code}
 reset
 op
-let rec = abs({FOLLOWER_CURRENT})*1e6
+let rec = abs(i(vcopy_r3))*1e6
 echo "follower_current = $&rec"
 .endc
 """

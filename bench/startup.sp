@@ -26,13 +26,13 @@ xbit4 c4 b4 code_bit
 xdut g_p g_n s_p s_n x_p x_n out_p out_n b0 b1 b2 b3 b4 ibias vdd 0 lna_top
 
 * No tone is applied, so neither the 1/150 step nor the trapezoidal rule is needed here.
-* Gear and the default reltol get the isolated-well diodes through the first nanoseconds
-* of the ramp, where the run otherwise stops with a time step too small at slow_hot.
+* Gear and the default reltol were needed to get through the first nanoseconds of the
+* ramp at slow_hot while the follower sat in an isolated well, and are kept.
 .option method=gear
 .option reltol=1e-3
 .control
 set num_threads=1
-save x_p x_n out_p out_n xdut.vg xdut.vcas xdut.vref xdut.vbp xdut.vgf xdut.vsink xdut.cmc @n.xdut.xcore.xload.xmai_p.nsg13_lv_pmos[ids] @n.xdut.xcore.xload.xmtrim_p.nsg13_lv_pmos[ids]
+save x_p x_n out_p out_n xdut.vg xdut.vcas xdut.vref xdut.vbp xdut.vgf xdut.vsink xdut.cmc
 tran 20p 1.2u 0 20p uic
 let xcm = (v(x_p)+v(x_n))/2
 let ocm = (v(out_p)+v(out_n))/2
@@ -52,9 +52,5 @@ let final = xcm[last]
 echo "xcm_final_v = $&final"
 let final = v(xdut.cmc)[last]
 echo "cmc_final_v = $&final"
-let final = abs(@n.xdut.xcore.xload.xmai_p.nsg13_lv_pmos[ids][last])*1e6
-echo "ai_final_ua = $&final"
-let final = abs(@n.xdut.xcore.xload.xmtrim_p.nsg13_lv_pmos[ids][last])*1e6
-echo "trim_final_ua = $&final"
 .endc
 .end

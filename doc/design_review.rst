@@ -73,8 +73,7 @@ schematic of the first transistor cut, except in R1, R3 and R7, whose figures ar
      - ``vref`` is VDD less the VSG of a 1/6 replica at 25 uA. The active inductor carries
        154 to 166 uA at every corner, within 12 % of its replica.
      - ac bench prints ``i_ai_ua``, ``i_ai_error_pct``, ``i_trim_ua`` and ``cmc_v`` (project
-       row ``active_inductor_current``); startup prints ``ai_final_ua``, ``trim_final_ua``
-       and ``cmc_final_v``; loops prints
+       row ``active_inductor_current``); startup prints ``xcm_final_v`` and ``cmc_final_v``; loops prints
        ``cmc_headroom_v`` (project row ``cmfb_headroom``); the planted fault
        ``tests/faults/cmfb_inputs_swapped.patch`` is caught by ``active_inductor_current``
    * - R8
