@@ -9,16 +9,14 @@ vxn x_n 0 0.5
 iref pref 0 50u
 xpref pref pref vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=15.3p ad=15.3p ps=96.12u pd=96.12u
 xpgf gf_feed pref vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=15.3p ad=15.3p ps=96.12u pd=96.12u
-xpsk vsink pref vdd vdd sg13_lv_pmos w=140u l=0.5u ng=14 as=25.5p ad=25.5p ps=160.2u pd=160.2u
+xpsk vsink pref vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12 as=22.1p ad=22.1p ps=137.5u pd=137.5u
 vgf_meter gf_feed vgf 0
 
-* vgf from one follower finger, diode-connected in its own isolated well, on 7 kohm
-xrep_f vgf vgf rep_out rep_out sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=11.36u pd=11.36u
-xrep_iso rep_out vdd vss isolbox w=7u l=5u
+* vgf from one follower finger, diode-connected with its body on the substrate, on 7 kohm
+xrep_f vgf vgf rep_out vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=11.36u pd=11.36u
 xrep_r rep_out vss vss rppd w=1u l=26.6u
 
-* vsink from one sink finger, diode-connected at 88 uA
-* The 7:1 current ratio against the 8:1 width makes up for the diode's 0.6 V drain against the sink's 0.35 V.
+* vsink from one sink finger, diode-connected at 75 uA
 xrep_s vsink vsink vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 
 x1 x_p x_n out_p out_n vgf vsink fb_p fb_p fb_n fb_n vdd vss lna_follower
