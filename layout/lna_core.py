@@ -82,10 +82,21 @@ def draw(layout):
                 reach(top, pin, "TopMetal2")
                 start = centre(load_pins[net][1])
                 wire(top, "TopMetal2", [start, (start[0], centre(pin)[1]), centre(pin)], 2.0)
-        for net, x in (("vdd", VDD_LANE), ("vss", VSS_LANE)):
-            for pin in block_pins.get(net, [])[:1]:
+        supplies = [block_pins[net][0] for net in ("vdd", "vss")]
+        if supplies[0][1].center().x < supplies[1][1].center().x:
+            for net, x, pin in (("vdd", VDD_LANE, supplies[0]), ("vss", VSS_LANE, supplies[1])):
                 reach(top, pin, "Metal4")
                 lane(top, "Metal4", centre(load_pins[net][0]), centre(pin), x)
+        else:
+            # vdd east of vss: each lane drops to its pin on a Metal3 stub under the other's Metal4
+            outward = 1 if supplies[0][1].center().y > bounds.center().y + instance.dcplx_trans.disp.y else -1
+            for step, (net, x, pin) in enumerate((("vdd", VDD_LANE, supplies[0]), ("vss", VSS_LANE, supplies[1]))):
+                box = pin[1]
+                edge = box.top if outward > 0 else box.bottom
+                turn = (box.center().x, edge + outward * (0.6 + 0.8 * step))
+                rect(top, "Metal3", box.left, edge - outward * 0.5, box.right, turn[1] + outward * 0.15)
+                via(top, "Metal3", "Metal4", *turn, 1, 1)
+                lane(top, "Metal4", centre(load_pins[net][0]), turn, x)
         pins.append(block_pins)
 
     # port labels in the top cell
