@@ -150,7 +150,7 @@ def bit(layout, units, fingers):
 
 
 def draw(layout):
-    """The bank with x_p and x_n at the top edge, the code and supplies at the bottom edge."""
+    """The bank with x_p and x_n at the top edge, the code at the bottom edge and the supplies at both."""
     cell = layout.create_cell("lna_bank")
     middle = CENTRE + max(UNITS_X + (COLUMNS - 1) * PITCH + UNIT + 0.6, BIAS[3] + 1.36)
     y = 0.0
@@ -175,6 +175,9 @@ def draw(layout):
         rect(cell, "TopMetal1", middle + sign * (bus + 1.48), first_row + 1.48, middle + sign * (bus + 3.12), height)
 
     pins = {net: [edge_pin("Metal3", middle + x - 0.15, 0, middle + x + 0.15, 1.0)] for net, x in CHANNEL.items()}
+    for net in ("vss", "vdd"):
+        x = middle + CHANNEL[net]
+        pins[net].append(edge_pin("Metal3", x - 0.15, height - 1.0, x + 0.15, height))
     pins["x_n"] = [edge_pin("TopMetal1", middle + bus + 1.48, height - EDGE_PIN, middle + bus + 3.12, height)]
     pins["x_p"] = [edge_pin("TopMetal1", middle - bus - 3.12, height - EDGE_PIN, middle - bus - 1.48, height)]
     return cell, pins
