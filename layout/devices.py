@@ -111,7 +111,7 @@ def moved(box, x, y):
     return pya.DBox(box.left + x, box.bottom + y, box.right + x, box.top + y)
 
 
-def transistor(parent, kind, w, l, fingers, x, y, gate="north", bus=0.5, gap=0.25):
+def transistor(parent, kind, w, l, fingers, x, y, gate="north", bus=0.5, gap=0.25, strap_gap=0.2):
     """One MOS PCell with its active's lower left at (x, y), sources joined on a Metal1 bus
     to the south, drains to the north and the gate fingers on a poly strap beyond one bus.
 
@@ -135,12 +135,12 @@ def transistor(parent, kind, w, l, fingers, x, y, gate="north", bus=0.5, gap=0.2
 
     # poly strap with a contact on every finger
     if gate == "north":
-        low = north.top + 0.2
+        low = north.top + strap_gap
         high = low + 0.36
         for poly in fingers_poly:
             rect(parent, "GatPoly", poly.left, poly.top, poly.right, low)
     else:
-        high = south.bottom - 0.2
+        high = south.bottom - strap_gap
         low = high - 0.36
         for poly in fingers_poly:
             rect(parent, "GatPoly", poly.left, high, poly.right, poly.bottom)

@@ -11,6 +11,10 @@ PATTERN = "ABBAABBA"
 COLUMN_PITCH = 7.0
 CASCODE_Y = 4.5
 
+# The vcas strap is held 1 um off the drain bus because at the usual 0.2 um it alone
+# puts 5 fF on each load node.
+VCAS_GAP = 1.0
+
 # passives
 DC_BLOCK = 44.7
 GATE_SOURCE = 18.2
@@ -46,7 +50,7 @@ def draw(layout):
     for x, letter in zip(columns, PATTERN):
         side = "p" if letter == "A" else "n"
         pair = transistor(cell, "nmos", *PAIR, x, 0, gate="south")
-        cascode = transistor(cell, "nmos", *CASCODE, x, CASCODE_Y, gate="north")
+        cascode = transistor(cell, "nmos", *CASCODE, x, CASCODE_Y, gate="north", strap_gap=VCAS_GAP)
         for net, box, offset in ((f"gate_{side}", pair["gate"], 0.8), (f"s_{side}", pair["source"], 2.7),
                                  (f"d_{side}", pair["drain"], 4.6)):
             via(cell, "Metal1", "Metal2", x + offset, middle(box), 1, 1)
