@@ -32,6 +32,9 @@ TRACKS = {"gate_p": -2.2, "gate_n": -3.2, "s_p": -4.2, "s_n": -5.2, "d_p": -6.2,
 X_TRACK = {"p": 7.5, "n": 11.0}
 TOP_EDGE = 14.0
 
+# load-node exits, in line with the bank's load-node bus so one straight TopMetal2 run joins them
+X_EXIT = 9.2
+
 
 def middle(box):
     return box.center().y
@@ -82,7 +85,7 @@ def draw(layout):
         wire(cell, "Metal2", [(centre, middle(south)), (centre, TRACKS["x_cm"])], 0.4)
         via(cell, "Metal2", "Metal3", centre, TRACKS["x_cm"], 1, 1)
         sense[side] = centre
-    exits = {"p": columns[0] + 2.7, "n": columns[-1] + 2.7}
+    exits = {"p": -X_EXIT, "n": X_EXIT}
     for side in "pn":
         ends = [x for x, _ in x_taps[side]] + [sense[side], exits[side]]
         wire(cell, "Metal5", [(min(ends), X_TRACK[side]), (max(ends), X_TRACK[side])], 0.6)

@@ -62,27 +62,26 @@ def draw(layout):
     blocks = [block.draw(layout) for block in (input_block, load_block, bank_block, follower_block)]
     (input_cell, input_pins), (load_cell, load_pins), (bank_cell, bank_pins), (follower_cell, follower_pins) = blocks
 
-    # input and load, load-node stubs meeting on TopMetal2
+    # input and load
     input_pins = placed(place(top, input_cell, 0, 0), input_pins)
     load_pins = placed(place(top, load_cell, 0, LOAD_Y), load_pins)
-    for net in ("x_p", "x_n"):
-        south, north = input_pins[net][0][1], load_pins[net][0][1]
-        rect(top, "TopMetal2", south.left, south.bottom, north.right, north.top)
     load_top = top.dbbox().top
 
     # bank and follower upside down, load-node edges facing south
     bank_pins = placed(mirrored(top, bank_cell, load_top + BANK_GAP), bank_pins)
     follower_pins = placed(mirrored(top, follower_cell, top.dbbox().top + FOLLOWER_GAP), follower_pins)
 
-    # load nodes: TopMetal2 from the load track to the bank, the bank bus carried on to the follower
+    # load nodes: one TopMetal2 run from the input over the load track to the bank,
+    # the bank bus carried on to the follower
     for net in ("x_p", "x_n"):
-        track = load_pins[net][1][1]
+        south = input_pins[net][0][1]
+        track = load_pins[net][0][1]
         bus = bank_pins[net][0][1]
         pin = follower_pins[net][0][1]
         x = bus.center().x
         via(top, "TopMetal1", "TopMetal2", x, track.center().y, 1, 1)
         via(top, "TopMetal1", "TopMetal2", x, bus.center().y, 1, 1)
-        rect(top, "TopMetal2", x - 1.0, track.center().y - 1.0, x + 1.0, bus.center().y + 1.0)
+        rect(top, "TopMetal2", x - 1.0, south.bottom, x + 1.0, bus.center().y + 1.0)
         rect(top, "TopMetal1", bus.left, bus.bottom, bus.right, pin.top)
         rect(top, "TopMetal1", min(bus.left, pin.left), pin.bottom, max(bus.right, pin.right), pin.top)
 

@@ -16,8 +16,6 @@ INDUCTOR_AT = 10.0
 BLEED_AT = 16.0
 GATE_RESISTOR_AT = 8.0
 X_TRACK = 10.5
-X_EXIT = 24.5
-SOUTH_EDGE = -3.0
 
 
 def draw(layout):
@@ -77,16 +75,14 @@ def draw(layout):
         via(cell, "Metal2", "TopMetal1", ga_x, plate_y, 1, 1)
         rect(cell, "TopMetal1", ga_x - 0.95, plate.top - 0.5, ga_x + 0.95, plate_y)
 
-        # load node on TopMetal1, out to the south on TopMetal2
+        # load node on a TopMetal1 track from the shunt to the bleed
         drops = [(shunt_end.center().x, X_TRACK), (node_end.center().x, node_end.center().y),
                  (at(INDUCTOR_AT + 0.6), X_TRACK), (at(BLEED_AT + 3.67), X_TRACK)]
         for x, y in drops:
             via(cell, "Metal1", "TopMetal1", x, y, 1, 1)
-        wire(cell, "TopMetal1", [(shunt_end.center().x, X_TRACK), (at(X_EXIT), X_TRACK)], 1.64)
-        via(cell, "TopMetal1", "TopMetal2", at(X_EXIT), X_TRACK, 1, 1)
-        wire(cell, "TopMetal2", [(at(X_EXIT), X_TRACK), (at(X_EXIT), SOUTH_EDGE)], 2.0)
-        pins[f"x_{side}"] = [("TopMetal2", pya.DBox(at(X_EXIT) - 1.0, SOUTH_EDGE, at(X_EXIT) + 1.0, SOUTH_EDGE + 2.0)),
-                             ("TopMetal2", pya.DBox(at(X_EXIT) - 1.0, X_TRACK - 1.0, at(X_EXIT) + 1.0, X_TRACK + 1.0))]
+        ends = sorted((shunt_end.center().x, at(BLEED_AT + 3.67)))
+        wire(cell, "TopMetal1", [(ends[0], X_TRACK), (ends[1], X_TRACK)], 1.64)
+        pins[f"x_{side}"] = [("TopMetal1", pya.DBox(ends[0], X_TRACK - 0.82, ends[1], X_TRACK + 0.82))]
         gate_ends.append(bleed["gate"])
         supply_ends.append((vdd_x, bleed["source"].center().y))
         pins["vdd"].append(("Metal4", pya.DBox(vdd_x - 0.2, supply_ends[-1][1] - 0.2, vdd_x + 0.2, supply_ends[-1][1] + 0.2)))
