@@ -38,7 +38,7 @@ xmcm_b cmc_o vref tail vdd sg13_lv_pmos w=20u l=0.2u ng=4 as=4.3p ad=4.3p ps=28.
 xmld_a dm dm vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=11.4u pd=11.4u
 xmld_b cmc_o dm vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=11.4u pd=11.4u
 
-* dominant pole, 2 pF on top of the bleed gates, puts unity gain near 45 MHz
-xccmp cmc_o vdd cap_cmim w=36u l=36u
+* dominant pole, 0.3 pF on top of the trim gates, puts unity gain at 12 to 20 MHz
+xccmp cmc_o vdd cap_cmim w=14u l=14u
 
 .ends lna_input

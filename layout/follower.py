@@ -2,13 +2,13 @@
 from devices import edge_pin, pcell, place, rect, via
 
 # sizes of cells/lna_follower.spice (follower body on the substrate)
-FOLLOWER = (60.0, 12)     # total width um, fingers
+FOLLOWER = (50.0, 10)     # total width um, fingers
 SINK = (32.0, 8)
 COUPLING = 26.0           # cap_cmim side
 FEEDBACK = 11.5
 GATE_BIAS = 2.5           # rhigh length, 0.5 um wide
 SINK_BIAS = 15.0
-STOPPER = (2.6, 1.0)      # rppd width, length
+STOPPER = (8.0, 1.0)      # rppd width, length
 DRAIN_LOAD = (2.0, 3.2)
 
 DEVICES_X = 9.0

@@ -14,16 +14,12 @@ PORTS = ["g_p", "g_n", "s_p", "s_n", "x_p", "x_n", "out_p", "out_n", "b0", "b1",
          "vg", "vcas", "vref", "vbp", "vgf", "vsink", "cmc_o", "cmc_i", "fb_o_p", "fb_i_p", "fb_o_n", "fb_i_n",
          "vdd", "vss"]
 
-# block origins, gaps and the Metal4 supply lanes up the sides
-LOAD_Y = 17.5
-BANK_GAP = 4.5
+# load landing height, block gaps and the Metal4 supply lanes up the sides
+LOAD_LANDING = 15.5
+BANK_GAP = 1.8
 FOLLOWER_GAP = 3.0
-VDD_LANE = -31.0
-VSS_LANE = 31.0
-
-# Metal4 rows between the load and the bank, vss below vdd
-VSS_ROW = 1.5
-VDD_ROW = 2.5
+VDD_LANE = -34.0
+VSS_LANE = 34.0
 
 
 def placed(instance, pins):
@@ -62,45 +58,41 @@ def draw(layout):
     blocks = [block.draw(layout) for block in (input_block, load_block, bank_block, follower_block)]
     (input_cell, input_pins), (load_cell, load_pins), (bank_cell, bank_pins), (follower_cell, follower_pins) = blocks
 
-    # input and load
+    # input, and the load upside down with its load-node landings just north of the input's exits
     input_pins = placed(place(top, input_cell, 0, 0), input_pins)
-    load_pins = placed(place(top, load_cell, 0, LOAD_Y), load_pins)
+    landing = load_pins["x_n"][0][1]
+    load_pins = placed(place(top, load_cell, 0, LOAD_LANDING + landing.center().y, mirror=True), load_pins)
     load_top = top.dbbox().top
 
     # bank and follower upside down, load-node edges facing south
     bank_pins = placed(mirrored(top, bank_cell, load_top + BANK_GAP), bank_pins)
     follower_pins = placed(mirrored(top, follower_cell, top.dbbox().top + FOLLOWER_GAP), follower_pins)
 
-    # load nodes: one TopMetal2 run from the input over the load track to the bank,
-    # the bank bus carried on to the follower
+    # load nodes: one TopMetal2 run from the input over the load to the bank, the bank bus carried on to the follower
     for net in ("x_p", "x_n"):
         south = input_pins[net][0][1]
-        track = load_pins[net][0][1]
         bus = bank_pins[net][0][1]
         pin = follower_pins[net][0][1]
         x = bus.center().x
-        via(top, "TopMetal1", "TopMetal2", x, track.center().y, 1, 1)
         via(top, "TopMetal1", "TopMetal2", x, bus.center().y, 1, 1)
         rect(top, "TopMetal2", x - 1.0, south.bottom, x + 1.0, bus.center().y + 1.0)
         rect(top, "TopMetal1", bus.left, bus.bottom, bus.right, pin.top)
         rect(top, "TopMetal1", min(bus.left, pin.left), pin.bottom, max(bus.right, pin.right), pin.top)
 
-    # supplies: lanes up the sides from the input to the follower
-    load_vss, load_vdd = load_pins["vss"][0], load_pins["vdd"]
-    lane(top, centre(input_pins["vdd"][0]), centre(load_vdd[0]), VDD_LANE)
-    lane(top, centre(input_pins["vss"][0]), centre(load_vss), VSS_LANE)
-    for net, x in (("vdd", VDD_LANE), ("vss", VSS_LANE)):
-        pin = follower_pins[net][0]
-        via(top, "Metal3", "Metal4", *centre(pin), 1, 1)
-        lane(top, (x, centre(load_pins[net][0])[1]), centre(pin), x)
-
-    # bank supplies from the load straight north, vdd from the west so it never meets the vss lane
-    vss_y = load_top + VSS_ROW
-    vdd_y = load_top + VDD_ROW
+    # supplies: lanes up the sides from the input to two Metal4 rows across the load's cap band,
+    # vss through the load's substrate tie and vdd just north of it
+    vss_y = centre(load_pins["vss"][0])[1]
+    vdd_y = vss_y + 1.2
     vss_end = stub(top, bank_pins["vss"][1], vss_y)
     vdd_end = stub(top, bank_pins["vdd"][1], vdd_y)
-    wire(top, "Metal4", [centre(load_vss), (centre(load_vss)[0], vss_y), vss_end], 0.5)
-    wire(top, "Metal4", [centre(load_vdd[0]), (centre(load_vdd[0])[0], vdd_y), vdd_end], 0.5)
+    lane(top, centre(input_pins["vss"][0]), vss_end, VSS_LANE)
+    lane(top, centre(input_pins["vdd"][0]), vdd_end, VDD_LANE)
+    load_vdd = centre(load_pins["vdd"][0])
+    wire(top, "Metal4", [load_vdd, (VDD_LANE, load_vdd[1])], 0.5)
+    for net, x, y in (("vdd", VDD_LANE, vdd_y), ("vss", VSS_LANE, vss_y)):
+        pin = follower_pins[net][0]
+        via(top, "Metal3", "Metal4", *centre(pin), 1, 1)
+        lane(top, (x, y), centre(pin), x)
 
     # port labels in the top cell
     pins = [input_pins, load_pins, bank_pins, follower_pins]

@@ -1,97 +1,159 @@
-"""lna_load: active inductors, CMFB-held bleeds and the differential shunt, p half west of the axis."""
+"""lna_load: active inductors, load resistors, degenerated CMFB trims and the cross-coupled pair."""
 import sys
 
 import pya
-from devices import capacitor, label, new_layout, rect, resistor, tap, transistor, via, wire
+from devices import boxes, capacitor, edge_pin, label, new_layout, pcell, place, rect, tap, transistor, via
 
 # sizes, as in the schematic
+CROSS = (4, 0.13, 1)
 INDUCTOR = (20, 0.13, 4)
-INDUCTOR_GATE = (0.5, 10)
+TRIM = (12, 0.5, 2)
+TRIM_SOURCE = (2, 5.6)
+LOAD = (4, 11)
+INDUCTOR_GATE = (0.5, 39)
 INDUCTOR_CAP = 5
-BLEED = (80, 0.5, 8)
-SHUNT = (2, 12.3)
 
-# distances from the axis and heights
-INDUCTOR_AT = 10.0
-BLEED_AT = 16.0
-GATE_RESISTOR_AT = 8.0
-X_TRACK = 10.5
+# active edges from the axis, sources on y = 0
+CROSS_AT = 1.0
+INDUCTOR_AT = 3.0
+TIE_AT = 6.1
+TRIM_AT = 8.1
+TRIM_SOURCE_AT = 11.6
+LOAD_AT = 19.7
+
+# gate-resistor riser, and the load-node landing in line with the input's exit and the bank's bus
+RISER_AT = 2.4
+LANDING_AT = 9.2
+
+# rows below the gate straps
+GATE_ROW = -3.0
+NODE_ROW = -4.4
+GA_VIA = -2.3
+CAP_AT = (3.0, -8.8)
+CMC_ROW = -1.38
+
+
+def horizontal(cell, kind, w, l, west, y):
+    """A resistor running east from its west head at x = west, body from y to y + w; its two heads, west first."""
+    body = pcell(cell.layout(), kind, w=f"{w}u", l=f"{l}u")
+    low, high = boxes(body, "Metal1")
+    x = west + high.top
+    place(cell, body, x, y, rotation=90)
+    turn = pya.DCplxTrans(1.0, 90, False, x, y)
+    return sorted((turn * low, turn * high), key=lambda box: box.left)
+
+
+def side(layout):
+    """One side on the positive x side of the axis."""
+    cell = layout.create_cell("lna_load_side")
+
+    # devices with their sources on one row, drains up to the load-node bus
+    cross = transistor(cell, "pmos", *CROSS, CROSS_AT, 0, gate="south")
+    inductor = transistor(cell, "pmos", *INDUCTOR, INDUCTOR_AT, 0, gate="south")
+    trim = transistor(cell, "pmos", *TRIM, TRIM_AT, 0, gate="south")
+    bus = trim["drain"]
+    for device in (cross, inductor):
+        drain = device["drain"]
+        rect(cell, "Metal1", drain.left, drain.bottom, drain.right, bus.top)
+
+    # load resistor outboard, inner head on the bus
+    inner, outer = horizontal(cell, "rppd", *LOAD, LOAD_AT, bus.top - LOAD[0])
+    rect(cell, "Metal1", cross["drain"].left, bus.bottom, inner.right, bus.top)
+
+    # well and its tie, the vdd row under the cross pair and the inductor
+    source = cross["source"]
+    tie = tap(cell, "ntap1", TIE_AT, source.bottom, 1, 2.5)
+    rect(cell, "Metal1", source.left, source.bottom, tie.right, source.top)
+    rect(cell, "NWell", 0, trim["gate"].bottom - 0.65, trim["active"].right + 0.6, trim["active"].top + 0.6)
+
+    # trim degeneration between the trim's sources and the outer vdd row
+    west, east = horizontal(cell, "rppd", *TRIM_SOURCE, TRIM_SOURCE_AT, 0.5)
+    trim_source = trim["source"]
+    rect(cell, "Metal1", trim_source.left, source.bottom, west.right, source.top)
+    rect(cell, "Metal1", west.left, source.bottom, west.right, west.top)
+    rect(cell, "Metal1", east.left, source.bottom, outer.right, source.top)
+    rect(cell, "Metal1", east.left, source.bottom, east.right, east.top)
+    rect(cell, "Metal1", outer.left, source.bottom, outer.right, outer.top)
+
+    # gate resistor in two runs, node end at the riser and gate end under the inductor's strap
+    half = INDUCTOR_GATE[1] / 2
+    node_west, node_east = horizontal(cell, "rppd", INDUCTOR_GATE[0], half, RISER_AT - 0.15, NODE_ROW)
+    gate_west, gate_east = horizontal(cell, "rppd", INDUCTOR_GATE[0], half, INDUCTOR_AT + 1.0, GATE_ROW)
+    rect(cell, "Metal1", node_east.left, node_east.bottom, gate_east.right, node_east.top)
+    rect(cell, "Metal1", gate_east.left, node_east.bottom, gate_east.right, gate_east.top)
+    rect(cell, "Metal1", gate_west.left, gate_west.bottom, gate_west.right, inductor["gate"].top)
+
+    # riser from the node end to the bus
+    for y in (node_west.center().y, bus.center().y):
+        via(cell, "Metal1", "Metal2", RISER_AT, y, 1, 1)
+    rect(cell, "Metal2", RISER_AT - 0.15, node_west.center().y, RISER_AT + 0.15, bus.center().y)
+
+    # cap: gate on the top plate, vdd from the source row on its bottom plate
+    plate, bottom = capacitor(cell, INDUCTOR_CAP, *CAP_AT)
+    ga_x = gate_west.center().x
+    via(cell, "Metal1", "TopMetal1", ga_x, GA_VIA, 1, 1)
+    rect(cell, "TopMetal1", ga_x - 0.82, plate.top - 0.5, ga_x + 0.82, GA_VIA + 0.82)
+    vdd_x = (inductor["active"].right + tie.left) / 2
+    via(cell, "Metal1", "Metal5", vdd_x, source.center().y, 1, 1)
+    rect(cell, "Metal5", vdd_x - 0.3, bottom.top - 0.5, vdd_x + 0.3, source.center().y)
+
+    # vdd over the trim's sources on Metal2, out to the outer row
+    via(cell, "Metal1", "Metal2", east.center().x, source.center().y, 1, 1)
+    rect(cell, "Metal2", vdd_x, source.center().y - 0.15, east.center().x, source.center().y + 0.15)
+
+    # landing on TopMetal2 over the bus
+    via(cell, "Metal1", "TopMetal2", LANDING_AT, bus.center().y, 1, 1)
+    landing = rect(cell, "TopMetal2", LANDING_AT - 1.0, bus.center().y - 1.0, LANDING_AT + 1.0, bus.center().y + 1.0)
+
+    # supply tap-off at the outer end
+    supply = (outer.left - 1.0, source.center().y)
+    via(cell, "Metal1", "Metal4", *supply, 1, 1)
+    points = {"cross": cross["gate"], "trim": trim["gate"], "source": source, "landing": landing, "supply": supply}
+    return cell, points
 
 
 def draw(layout):
+    """Both sides about the axis, drains and the load-node landings to the north."""
     cell = layout.create_cell("lna_load")
-    pins = {"cmc_i": [], "vdd": []}
+    half, points = side(layout)
+    place(cell, half, 0, 0)
+    place(cell, half, 0, 0, rotation=180, mirror=True)
+    gate_y = points["cross"].center().y
+    strap = points["cross"].center().x
 
-    # shunt across the axis, on the load-node track
-    shunt_ends = resistor(cell, "rppd", *SHUNT, SHUNT[1] / 2, X_TRACK - SHUNT[0] / 2, rotation=90)
-    ties = tap(cell, "ptap1", -2.5, X_TRACK - SHUNT[0] / 2 - 3.0, 5.0, 1)
+    # source rows joined under the axis, so each side has vdd on metal
+    source = points["source"]
+    rect(cell, "Metal1", -source.left, source.bottom, source.left, source.top)
+
+    # cross-coupled gates, each to the far side's riser: x_p's on Metal2 above, x_n's on Metal3 below
+    via(cell, "Metal1", "Metal2", strap, gate_y, 1, 1)
+    rect(cell, "Metal2", strap - 0.15, gate_y, strap + 0.15, gate_y + 0.7)
+    rect(cell, "Metal2", -RISER_AT - 0.15, gate_y + 0.55, strap + 0.15, gate_y + 0.85)
+    via(cell, "Metal1", "Metal3", -strap, gate_y, 1, 1)
+    rect(cell, "Metal3", -strap - 0.15, gate_y - 0.7, -strap + 0.15, gate_y)
+    rect(cell, "Metal3", -strap - 0.15, gate_y - 0.85, RISER_AT + 0.15, gate_y - 0.55)
+    via(cell, "Metal2", "Metal3", RISER_AT, gate_y - 0.7, 1, 1)
+
+    # trim gates joined across the axis
+    trim_x = points["trim"].center().x
+    for sign in (-1, 1):
+        via(cell, "Metal1", "Metal4", sign * trim_x, gate_y, 1, 1)
+    cmc = rect(cell, "Metal4", -trim_x, CMC_ROW - 0.15, trim_x, CMC_ROW + 0.15)
+
+    # substrate tie on the axis between the caps
+    ties = tap(cell, "ptap1", -1.5, CAP_AT[1] + 2.0, 3.0, 1)
     via(cell, "Metal1", "Metal4", 0, ties.center().y, 1, 1)
-    pins["vss"] = [("Metal4", pya.DBox(-0.2, ties.center().y - 0.2, 0.2, ties.center().y + 0.2))]
 
-    gate_ends = []
-    supply_ends = []
-    for side, sign, shunt_end in (("p", -1, shunt_ends[1]), ("n", 1, shunt_ends[0])):
-        def at(distance, width=0.0):
-            return distance if sign > 0 else -distance - width
-
-        # active inductor and bleed, drains on one bus to the north
-        inductor_height = INDUCTOR[0] / INDUCTOR[2]
-        bleed_height = BLEED[0] / BLEED[2]
-        inductor = transistor(cell, "pmos", *INDUCTOR, at(INDUCTOR_AT, 2.22), bleed_height - inductor_height, gate="north")
-        bleed = transistor(cell, "pmos", *BLEED, at(BLEED_AT, 7.34), 0, gate="south")
-        rect(cell, "Metal1", min(inductor["drain"].left, bleed["drain"].left), bleed["drain"].bottom,
-             max(inductor["drain"].right, bleed["drain"].right), bleed["drain"].top)
-
-        # well tie between the two, joined to both sources
-        tie = tap(cell, "ntap1", at(13.5, 1.0), 0, 1, inductor["source"].top)
-        rect(cell, "Metal1", min(tie.left, bleed["source"].left), bleed["source"].bottom,
-             max(tie.right, bleed["source"].right), bleed["source"].top)
-        rect(cell, "Metal1", tie.left, bleed["source"].bottom, tie.right, tie.bottom + 0.5)
-        rect(cell, "Metal1", min(tie.left, inductor["source"].left), inductor["source"].bottom,
-             max(tie.right, inductor["source"].right), inductor["source"].top)
-        rect(cell, "NWell", at(INDUCTOR_AT - 0.6), bleed["gate"].bottom - 0.6,
-             at(BLEED_AT + 7.34 + 0.6), inductor["gate"].top + 0.6)
-
-        # gate resistor north of the track, its load-node end at the bottom
-        gate_resistor_x = at(GATE_RESISTOR_AT, INDUCTOR_GATE[0])
-        node_end, gate_end = resistor(cell, "rppd", *INDUCTOR_GATE, gate_resistor_x, X_TRACK + 1.5)
-
-        # gate-source cap over the inductor, vdd on its bottom plate
-        cap_x = at(INDUCTOR_AT, INDUCTOR_CAP)
-        cap_y = X_TRACK + 4.0
-        plate, bottom = capacitor(cell, INDUCTOR_CAP, cap_x, cap_y)
-        vdd_x = bleed["source"].left + 0.4 if sign > 0 else bleed["source"].right - 0.4
-        via(cell, "Metal1", "Metal5", vdd_x, bleed["source"].center().y, 1, 1)
-        wire(cell, "Metal5", [(vdd_x, bleed["source"].center().y), (vdd_x, cap_y + 1.0)], 0.6)
-        rect(cell, "Metal5", min(vdd_x, bottom.right - 1.0), cap_y + 0.4, max(vdd_x, bottom.left + 1.0), cap_y + 1.6)
-
-        # inductor gate: strap, gate resistor and cap top plate on Metal2
-        ga_x = at(INDUCTOR_AT + 1.8)
-        ga_top = gate_end.center().y
-        via(cell, "Metal1", "Metal2", ga_x, inductor["gate"].center().y, 1, 1)
-        via(cell, "Metal1", "Metal2", gate_end.center().x, ga_top, 1, 1)
-        wire(cell, "Metal2", [(ga_x, inductor["gate"].center().y), (ga_x, ga_top), (gate_end.center().x, ga_top)], 0.4)
-        plate_y = plate.top + 1.2
-        via(cell, "Metal2", "TopMetal1", ga_x, plate_y, 1, 1)
-        rect(cell, "TopMetal1", ga_x - 0.95, plate.top - 0.5, ga_x + 0.95, plate_y)
-
-        # load node on a TopMetal1 track from the shunt to the bleed
-        drops = [(shunt_end.center().x, X_TRACK), (node_end.center().x, node_end.center().y),
-                 (at(INDUCTOR_AT + 0.6), X_TRACK), (at(BLEED_AT + 3.67), X_TRACK)]
-        for x, y in drops:
-            via(cell, "Metal1", "TopMetal1", x, y, 1, 1)
-        ends = sorted((shunt_end.center().x, at(BLEED_AT + 3.67)))
-        wire(cell, "TopMetal1", [(ends[0], X_TRACK), (ends[1], X_TRACK)], 1.64)
-        pins[f"x_{side}"] = [("TopMetal1", pya.DBox(ends[0], X_TRACK - 0.82, ends[1], X_TRACK + 0.82))]
-        gate_ends.append(bleed["gate"])
-        supply_ends.append((vdd_x, bleed["source"].center().y))
-        pins["vdd"].append(("Metal4", pya.DBox(vdd_x - 0.2, supply_ends[-1][1] - 0.2, vdd_x + 0.2, supply_ends[-1][1] + 0.2)))
-
-    # supplies and bleed gates joined across the axis
-    wire(cell, "Metal2", supply_ends, 0.4)
-    west, east = gate_ends
-    rect(cell, "Metal1", west.left, west.bottom, east.right, west.top)
-    pins["cmc_i"] = [("Metal1", pya.DBox(west.left, west.bottom, east.right, west.top))]
+    landing = points["landing"]
+    supply_x, supply_y = points["supply"]
+    pins = {
+        "x_p": [edge_pin("TopMetal2", -landing.right, landing.bottom, -landing.left, landing.top)],
+        "x_n": [("TopMetal2", landing)],
+        "vdd": [edge_pin("Metal4", sign * supply_x - 0.2, supply_y - 0.2, sign * supply_x + 0.2, supply_y + 0.2)
+                for sign in (-1, 1)],
+        "vss": [edge_pin("Metal4", -0.2, ties.center().y - 0.2, 0.2, ties.center().y + 0.2)],
+        "cmc_i": [("Metal4", cmc)],
+    }
     return cell, pins
 
 
