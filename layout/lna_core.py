@@ -17,7 +17,7 @@ PORTS = ["g_p", "g_n", "s_p", "s_n", "x_p", "x_n", "out_p", "out_n", "b0", "b1",
 # load landing height, block gaps and the Metal4 supply lanes up the sides
 LOAD_LANDING = 15.5
 BANK_GAP = 1.8
-FOLLOWER_GAP = 3.0
+FOLLOWER_GAP = 1.0
 VDD_LANE = -34.0
 VSS_LANE = 34.0
 
@@ -68,7 +68,8 @@ def draw(layout):
     bank_pins = placed(mirrored(top, bank_cell, load_top + BANK_GAP), bank_pins)
     follower_pins = placed(mirrored(top, follower_cell, top.dbbox().top + FOLLOWER_GAP), follower_pins)
 
-    # load nodes: one TopMetal2 run from the input over the load to the bank, the bank bus carried on to the follower
+    # load nodes on one TopMetal2 run from the input over the load to the bank
+    # The bank's TopMetal1 bus is carried on into the followers' coupling plates.
     for net in ("x_p", "x_n"):
         south = input_pins[net][0][1]
         bus = bank_pins[net][0][1]
@@ -79,8 +80,8 @@ def draw(layout):
         rect(top, "TopMetal1", bus.left, bus.bottom, bus.right, pin.top)
         rect(top, "TopMetal1", min(bus.left, pin.left), pin.bottom, max(bus.right, pin.right), pin.top)
 
-    # supplies: lanes up the sides from the input to two Metal4 rows across the load's cap band,
-    # vss through the load's substrate tie and vdd just north of it
+    # supply lanes and two Metal4 rows across the load's cap band
+    # The vss row passes through the load's substrate tie and the vdd row lies just north of it.
     vss_y = centre(load_pins["vss"][0])[1]
     vdd_y = vss_y + 1.2
     vss_end = stub(top, bank_pins["vss"][1], vss_y)

@@ -125,7 +125,7 @@ def draw(layout):
     source = points["source"]
     rect(cell, "Metal1", -source.left, source.bottom, source.left, source.top)
 
-    # cross-coupled gates, each to the far side's riser: x_p's on Metal2 above, x_n's on Metal3 below
+    # cross-coupled gates to the far side's riser, x_p on Metal2 above and x_n on Metal3 below
     via(cell, "Metal1", "Metal2", strap, gate_y, 1, 1)
     rect(cell, "Metal2", strap - 0.15, gate_y, strap + 0.15, gate_y + 0.7)
     rect(cell, "Metal2", -RISER_AT - 0.15, gate_y + 0.55, strap + 0.15, gate_y + 0.85)
