@@ -11,10 +11,14 @@ PATTERN = "ABBAABBA"
 COLUMN_PITCH = 7.0
 CASCODE_Y = 4.5
 
+# The vcas strap is held 1 um off the drain bus because at the usual 0.2 um it alone
+# puts 5 fF on each load node.
+VCAS_GAP = 1.0
+
 # passives
 DC_BLOCK = 44.7
 GATE_SOURCE = 18.2
-COMPENSATION = 36
+COMPENSATION = 14
 GATE_BIAS = (0.5, 1.85)
 CM_SENSE = (0.5, 7.35)
 
@@ -27,6 +31,9 @@ MIRROR = (5, 1, 1)
 TRACKS = {"gate_p": -2.2, "gate_n": -3.2, "s_p": -4.2, "s_n": -5.2, "d_p": -6.2, "d_n": -7.2, "x_cm": -8.2}
 X_TRACK = {"p": 7.5, "n": 11.0}
 TOP_EDGE = 14.0
+
+# load-node exits, in line with the bank's load-node bus so one straight TopMetal2 run joins them
+X_EXIT = 9.2
 
 
 def middle(box):
@@ -46,7 +53,7 @@ def draw(layout):
     for x, letter in zip(columns, PATTERN):
         side = "p" if letter == "A" else "n"
         pair = transistor(cell, "nmos", *PAIR, x, 0, gate="south")
-        cascode = transistor(cell, "nmos", *CASCODE, x, CASCODE_Y, gate="north")
+        cascode = transistor(cell, "nmos", *CASCODE, x, CASCODE_Y, gate="north", strap_gap=VCAS_GAP)
         for net, box, offset in ((f"gate_{side}", pair["gate"], 0.8), (f"s_{side}", pair["source"], 2.7),
                                  (f"d_{side}", pair["drain"], 4.6)):
             via(cell, "Metal1", "Metal2", x + offset, middle(box), 1, 1)
@@ -78,7 +85,7 @@ def draw(layout):
         wire(cell, "Metal2", [(centre, middle(south)), (centre, TRACKS["x_cm"])], 0.4)
         via(cell, "Metal2", "Metal3", centre, TRACKS["x_cm"], 1, 1)
         sense[side] = centre
-    exits = {"p": columns[0] + 2.7, "n": columns[-1] + 2.7}
+    exits = {"p": -X_EXIT, "n": X_EXIT}
     for side in "pn":
         ends = [x for x, _ in x_taps[side]] + [sense[side], exits[side]]
         wire(cell, "Metal5", [(min(ends), X_TRACK[side]), (max(ends), X_TRACK[side])], 0.6)
