@@ -1,7 +1,6 @@
 LNA loops: CMFB and follower phase margins, load-node conductance
 
 .include bench/env/lna_env.spice
-.include cells/lna_core.spice
 
 .include bench/env/lna_tb.spice
 xsource 0 0 port_p port_n rf_source

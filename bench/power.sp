@@ -1,7 +1,6 @@
 LNA supply power, idle current from a transient
 
 .include bench/env/lna_env.spice
-.include cells/lna_core.spice
 .include cells/lna_top.spice
 .include bench/env/lna_tb.spice
 .include bench/env/lna_source.spice

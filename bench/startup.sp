@@ -1,7 +1,6 @@
 LNA start-up from a supply ramp
 
 .include bench/env/lna_env.spice
-.include cells/lna_core.spice
 .include cells/lna_top.spice
 
 .param lg=5.3n ls=2.7n code=16 tramp=10n

@@ -64,12 +64,12 @@ def test_peak_above_series_resonance(transient):
 
 
 def test_notch_with_bond_wires(transient):
-    assert transient["notch_mhz"] == pytest.approx(2407.2, abs=0.5)
+    assert transient["notch_mhz"] == pytest.approx(2410.2, abs=0.5)
 
 
 def test_resonances_at_27_c(drift):
-    assert drift["fs_mhz"] == pytest.approx(2419.5, abs=0.2)
-    assert drift["fp_mhz"] == pytest.approx(2473.3, abs=0.2)
+    assert drift["fs_mhz"] == pytest.approx(2422.5, abs=0.2)
+    assert drift["fp_mhz"] == pytest.approx(2476.4, abs=0.2)
 
 
 def test_temperature_drift(drift):

@@ -1,5 +1,6 @@
 Tuning bank on the BAW module: impedance peak per code
 .include bench/env/lna_env.spice
+.include cells/lna_bank.spice
 
 * Supply and code bits
 vsup vdd 0 {vdd}

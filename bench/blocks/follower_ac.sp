@@ -11,6 +11,7 @@ x1 x_p x_n out_p out_n vgf vsink fb_p fb_p fb_n fb_n vdd vss lna_follower
 xload out_p out_n mixer_load
 
 .include bench/env/lna_env.spice
+.include cells/lna_follower.spice
 
 .control
 set num_threads=1

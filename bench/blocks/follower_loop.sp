@@ -18,6 +18,7 @@ vtian fb_o_p fb_i_p dc 0 ac {1-tian}
 itian 0 fb_i_p dc 0 ac {tian}
 
 .include bench/env/lna_env.spice
+.include cells/lna_follower.spice
 
 .control
 set num_threads=1

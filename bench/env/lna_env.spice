@@ -4,7 +4,7 @@
 * tc1 on L1 gives the uncompensated resonator's -19 ppm/K drift of fs.
 .subckt baw_bvd t1 t2
 c0 t1 t2 0.40p
-l1 t1 m1 240.4n tc1=38e-6
+l1 t1 m1 239.8n tc1=38e-6
 c1 m1 m2 18.0f
 r1 m2 t2 3.65
 .ends baw_bvd
