@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """noise bench: centre search, then .noise at centre with the share of each device group."""
-from lna_bench import BenchError, centre_search, control, deck, environment, figure, read_wrdata, run, run_deck
+from lna_bench import (BenchError, centre_search, control, deck, environment, extracted, figure, read_wrdata, run,
+                       run_deck)
 from lnameas.centre import find_centre
 from lnameas.noise import noise_factor, noise_figure_db
 from lnameas.raw import read_raw_ascii
@@ -31,7 +32,56 @@ def device_totals(vectors):
             if not any(name != other and name.startswith(other + "_") for other in names)}
 
 
-def group_of(device):
+def extracted_group(nets, model):
+    """Group of a device of the flat extracted core, from its model and the nets it touches."""
+    gate = nets[1] if len(nets) > 1 else ""
+    if any(net.startswith("xbank_") for net in nets):
+        return "bank"
+    if any(net.startswith("xfollower_") or net in ("out_p", "out_n") for net in nets):
+        return "follower"
+    if model == "sg13_lv_nmos" and gate.startswith("xinput_gate_"):
+        return "input_pair"
+    if model == "sg13_lv_nmos" and gate == "vcas":
+        return "cascodes"
+    if model == "rhigh" and "vg" in nets:
+        return "gate_bias"
+    if any(net.startswith("xinput_") or net in ("cmc_o", "vref") for net in nets):
+        return "cmfb"
+    if any(net.startswith("xload_ga_") for net in nets):
+        return "active_inductor"
+    if "cmc_i" in nets or any(net.startswith("xload_st_") for net in nets):
+        return "trim"
+    if model == "sg13_lv_pmos" and gate in ("x_p", "x_n"):
+        return "cross_coupled"
+    if model == "rppd" and set(nets[:2]) in ({"vdd", "x_p"}, {"vdd", "x_n"}):
+        return "load_resistor"
+    return "core_other"
+
+
+def extracted_groups(netlist):
+    """Instance name (lower case) to group, for every device of the extracted lna_core."""
+    groups = {}
+    inside = False
+    for line in netlist.lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "lna_core"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            groups[words[0]] = extracted_group(positional[:-1], positional[-1])
+    return groups
+
+
+def group_of(device, core=None):
+    """Group of a noise source; core maps the extracted core's instances to groups."""
+    if core is not None and ".xcore." in device:
+        instance = device.split(".xcore.", 1)[1].split(".")[0]
+        if instance in core:
+            return core[instance]
     for group, paths in GROUPS:
         if any(path in device for path in paths):
             return group
@@ -66,11 +116,12 @@ write noise.raw all
     figure("centre_mhz", frequency / 1e6)
 
     # each group's share of F - 1, so the shares add up to F - 1
+    core = extracted_groups(env["netlist"].read_text()) if extracted(env) else None
     shares = {}
     for device, density in device_totals(vectors).items():
-        group = group_of(device)
+        group = group_of(device, core)
         shares[group] = shares.get(group, 0.0) + float(noise_factor(density ** 2, transfer["h"][1])) - 1
-    for group, _ in GROUPS + [("other", ())]:
+    for group, _ in GROUPS + [("core_other", ()), ("other", ())]:
         figure(f"f_{group}", shares.get(group, 0.0))
     if abs(sum(shares.values()) - (float(noise_factor(total, transfer["h"][1])) - 1)) > 1e-3 * max(1.0, sum(shares.values())):
         raise BenchError("device contributions do not add up to the total output noise")

@@ -120,3 +120,34 @@ def test_noise_device_totals_leave_out_parts():
 ])
 def test_noise_groups(device, group):
     assert noise.group_of(device) == group
+
+
+EXTRACTED = """* lna_core, extracted by Magic
+.subckt lna_core g_p g_n s_p s_n x_p x_n out_p out_n vdd vss
+X0 x_n vcas xinput_d_n vss sg13_lv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=2.5u l=0.13u
+X1 vdd xload_ga_n x_n vdd sg13_lv_pmos ad=1.7p pd=10.68u w=5u l=0.13u
+X2 xinput_d_p xinput_gate_p s_p vss sg13_lv_nmos w=3.5u l=0.13u
+X3 vdd x_p vss rppd l=11u w=4u b=0
+X4 x_n x_p vdd vdd sg13_lv_pmos w=4u l=0.13u
+X5 xbank_xbit0_sw_p xbank_xbit0_gate xbank_xbit0_sw_n vss sg13_lv_nmos w=5u l=0.13u
+X6 vg xinput_gate_n vss rhigh l=1.85u w=0.5u b=0
+X7 x_p cmc_i xload_st_p vdd sg13_lv_pmos w=6u l=0.5u
+X8 xfollower_xp_drain vdd vss rppd l=3.2u w=2u b=0
+X9 x_p xinput_x_cm vss rhigh l=7.35u w=0.5u b=0
+Cw0 x_p vss 1e-15
+.ends
+"""
+
+
+def test_extracted_core_groups():
+    groups = noise.extracted_groups(EXTRACTED)
+    assert groups == {"x0": "cascodes", "x1": "active_inductor", "x2": "input_pair", "x3": "load_resistor",
+                      "x4": "cross_coupled", "x5": "bank", "x6": "gate_bias", "x7": "trim", "x8": "follower",
+                      "x9": "cmfb"}
+    assert noise.group_of("n.xdut.xcore.x2.nsg13_lv_nmos", groups) == "input_pair"
+    assert noise.group_of("r.xenv.xlg_p.rcoil", groups) == "coils"
+    assert noise.group_of("n.xdut.xcore.x99.nr1", groups) == "other"
+
+
+def test_extracted_groups_need_the_core():
+    assert noise.extracted_groups("* nothing here\n.subckt lna_bias a b\nX0 a b rppd w=1u l=1u\n.ends\n") == {}
