@@ -2,7 +2,7 @@
 """stress bench: largest terminal voltages of the bank switches and the follower at the largest in-band test level."""
 import numpy as np
 
-from lna_bench import centre_search, control, deck, environment, figure, read_wrdata, run, run_deck
+from lna_bench import centre_search, control, deck, environment, figure, inner, read_wrdata, run, run_deck
 from lnameas.centre import find_centre
 from lnameas.linearity import available_power_dbm
 from lnameas.stress import largest_voltages
@@ -15,17 +15,17 @@ SETTLE_S = 300e-9
 WINDOW_S = 20e-9
 STEPS_PER_PERIOD = 150
 
-BANK = "xdut.xcore.xbank"
-FOLLOWER = "xdut.xcore.xfollower"
 
-# drain, gate, source, body
-GROUPS = {
-    "bank": {f"switch{bit}": (f"{BANK}.sw_p{bit}", f"{BANK}.gate{bit}", f"{BANK}.sw_n{bit}", "0")
-             for bit in range(5)},
-    "follower": {f"follower_{side}": (f"{FOLLOWER}.x{side}.drain", f"{FOLLOWER}.x{side}.gate", f"out_{side}", "0")
-                 for side in ("p", "n")},
-    "sink": {f"sink_{side}": (f"out_{side}", f"xdut.fb_{side}", "0", "0") for side in ("p", "n")},
-}
+
+def groups(env):
+    """Devices as drain, gate, source and body nets, by the names the netlist gives them."""
+    return {
+        "bank": {f"switch{bit}": (inner(env, f"xbank.xbit{bit}.sw_p"), inner(env, f"xbank.xbit{bit}.gate"),
+                                  inner(env, f"xbank.xbit{bit}.sw_n"), "0") for bit in range(5)},
+        "follower": {f"follower_{side}": (inner(env, f"xfollower.x{side}.drain"), inner(env, f"xfollower.x{side}.gate"),
+                                          f"out_{side}", "0") for side in ("p", "n")},
+        "sink": {f"sink_{side}": (f"out_{side}", f"xdut.fb_{side}", "0", "0") for side in ("p", "n")},
+    }
 
 
 def main():
@@ -36,7 +36,8 @@ def main():
     emf = np.sqrt(8 * 100 * 10 ** (TONE_DBM / 10) * 1e-3)
     assert abs(available_power_dbm(emf) - TONE_DBM) < 1e-6
 
-    nodes = sorted({node for group in GROUPS.values() for terminals in group.values()
+    devices = groups(env)
+    nodes = sorted({node for group in devices.values() for terminals in group.values()
                     for node in terminals if node != "0"})
     columns = {node: f"n{index}" for index, node in enumerate(nodes)}
     lets = "\n".join(f"let {columns[node]} = v({node})" for node in nodes)
@@ -58,9 +59,9 @@ wrdata nodes.txt {" ".join(columns[node] for node in nodes)}
     def wave(node):
         return ground if node == "0" else data[columns[node]].real
 
-    for group, devices in GROUPS.items():
+    for group, members in devices.items():
         worst = largest_voltages({name: dict(zip(("drain", "gate", "source", "body"), map(wave, terminals)))
-                                  for name, terminals in devices.items()})
+                                  for name, terminals in members.items()})
         for pair, (volts, _) in worst.items():
             figure(f"{group}_{pair}_max_v", volts)
     figure("tone_dbm", TONE_DBM)

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each note is a failure met while building the first transistor cut, with its cause and the
-fix that is now in the cells or benches. Figures are from ``signoff sim`` runs of the named
-bench at the named corner on the schematic.
+Each note is a failure met while building the LNA, with its cause and the fix that is now in
+the cells, the layout or the benches. Figures are from ``signoff sim`` runs of the named
+bench at the named corner, on the schematic up to the note on the drawn core's load nodes
+and on the extracted core after it.
 
 CMFB loop with 20 degrees of margin
 -----------------------------------
@@ -189,8 +190,44 @@ uncommitted copy of the bank cell, gained 0.7 MHz and cost 0.35 dB, because the 
 the switch nodes makes most of the bank's load at code 0. About 60 fF per node would still
 have to go, more than the load, the follower and the trims can give.
 
-Known limits of the first cut
+Drawn core's load nodes and the resonator
+-----------------------------------------
+The schematic had estimated 30 fF of wiring on each load node. The drawn core carries
+63 fF (``signoff extract``): about 20 fF from the input block, where the cascodes' own
+Metal1 strips couple to their sources, 25 fF from the bank's bus and switch straps, 10 fF
+from the load block, 5.5 fF from the followers and 3 fF of top-level wiring. With it the
+top of the range at slow_hot read 2450.2 MHz on the extracted core (``ac``, slow_hot),
+short of the 2452 MHz goal, and the notes above show that the cells had no more
+capacitance to give. The resonator that the IP expects is therefore 3 MHz higher: L1 is
+239.8 nH in place of 240.4 nH, so fs is 2422.5 MHz at 27 C, fp 2476.4 MHz unloaded, and
+the wired notch 2410.2 MHz. The range on the extracted core is now 2434.8 to 2453.3 MHz at
+slow_hot and 2443.2 to 2459.9 MHz at fast_cold, and rejection rose by about 1 dB, since the
+notch moved closer to the image.
+
+Currents of an extracted core
 -----------------------------
+The benches read the load and follower currents from device probes such as
+``@n.xdut.xcore.xload.xmai_p.nsg13_lv_pmos[ids]``. Magic renumbers the devices of the
+extracted core, so ``ac`` stopped on the first probe. The benches now read each current
+from a copy of the device in the bench, held at the same terminal voltages through
+voltage-controlled sources: the active inductor, the trim and its source resistor, and the
+follower's drain resistor. The pair current comes from the bench's own degeneration coil.
+A copy draws its own mismatch, so these records are exact at the corners and approximate
+in a mismatch sample. On the schematic at tt the copies read the same as the probes had
+(trim 91.5 uA, follower 597 uA).
+
+CMFB fault on the drawn core
+----------------------------
+The planted CMFB fault swapped the amplifier's inputs in ``cells/lna_input.spice``. Once the
+core is drawn its rows are simulated on the extracted layout, so a patch to the schematic
+alone no longer reaches the simulation. Swapping the two pair devices in the layout script
+shorted their drains together, so the fault is now a slip that fits both views: the
+amplifier's mirror is diode-connected on the output side, in the schematic and in the
+layout. It flips the sign of the common-mode feedback just as the input swap did, and
+``make layout`` rebuilds the faulty core before its rows run.
+
+Known limits
+------------
 These were found while sizing the blocks and are not fixed yet.
 
 - The bank adds 0.31 to 0.79 mS per side at code 31 (0.11 to 0.23 mS at the centre

@@ -117,3 +117,162 @@ schematic of the first transistor cut, except in R1, R3 and R7, whose figures ar
        at the same corner, its NF printed beside the transistors') stands in the
        ``verilog_a_model`` item of the pending list.
      - none yet
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was then read as at a design review, with runs of ``ac`` at tt and ``noise``
+at slow_hot. Its findings were about what the drawn core would do to the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - C1
+     - The tuning range sat low. At slow_hot the top was 2450.6 MHz on the schematic, and
+       20 fF of drawn wiring per load node would take it under 2450 MHz.
+     - serious
+     - The load change took the 80 um bleed off the load nodes, but the drawn core still
+       carries 63 fF of wiring per load node, and the extracted top at slow_hot read
+       2450.2 MHz. The resonator's series resonance is now 3 MHz higher (2422.5 MHz at
+       27 C, L1 239.8 nH), which is part of the resonator that the IP expects. On the
+       extracted core the range is 2434.8 to 2453.3 MHz at slow_hot and 2443.2 to
+       2459.9 MHz at fast_cold, so 2450 MHz lies 3.2 MHz or more inside each end.
+     - project goals on ``tuning_high`` (at least 2452 MHz) and ``tuning_low`` (at most
+       2448 MHz); ``ac`` on the extracted core at every corner; ``tests/test_bvd.py`` holds
+       the new resonances
+   * - C2
+     - NF was 7.0 dB at slow_hot, the bleed alone 1.38 of the noise factor.
+     - serious
+     - Load resistors to VDD carry most of the pair current and set the load's loss, and a
+       degenerated CMFB trim carries about 90 uA, held there by a servo in the bias cell.
+       The follower's gate stopper is 40 ohm. NF on the extracted core is 4.0 to 5.8 dB at
+       the same supply power, the stretch row is met at every corner, and the binding row
+       keeps 1.7 dB. The change had two independent reviews (L1 to L7 below).
+     - ``noise`` at every corner with the group shares; project goal on
+       ``noise_figure`` (at most 6 dB)
+   * - C3
+     - The follower's operating point relied on a ``.nodeset`` in its cell, which the
+       extracted netlist drops.
+     - moderate
+     - No ``.nodeset`` anywhere, and the follower's body is on the substrate, which removes
+       the isolated-well diodes that caused the false start. The follower runs at 504 to
+       670 uA on the extracted core.
+     - project row ``follower_current`` (400 to 850 uA), read by ``ac`` from a bench copy of
+       the follower's drain resistor at every corner; a state with the output below ground
+       was not reproduced, so that the range rejects it is argued, not shown
+   * - C4
+     - Magic cannot extract the follower's isolated well, so the drawn core would get no
+       simulated netlist.
+     - serious
+     - A trial cell of one follower finger in an isolbox was refused by ``signoff extract``,
+       and its LVS refused the isolbox in the schematic. The follower and its bias replica
+       now have their body on the substrate. The 1.3 dB of gain that the body effect cost
+       is won back by a 20 kohm active-inductor gate resistor and a small cross-coupled
+       pair; gain on the extracted core is 17.1 to 17.9 dB.
+     - ``signoff run signoff/lna_core.toml`` (drc, lvs, pex, ``core_gain``); design note
+       "Follower in an isolated well"
+   * - C5
+     - A two-tone IIP3 at one level cannot show the third-order slope.
+     - minor
+     - Not built yet. The extracted two-tone record with two levels 6 dB apart stands in the
+       ``extracted_iip3`` item of the pending list.
+     - none yet
+   * - C6
+     - ``tools/ngrun.py`` kept its own corner table beside ``signoff sim``.
+     - moderate
+     - Block benches, the gm/ID tables, the crossings and the two-tone record run through
+       ``signoff sim`` on ``bench/design.toml``, which includes the sign-off configuration
+       and adds the crossing corners. ``tools/ngrun.py`` and ``tools/bench_here.py`` are gone.
+     - ``make gmid`` (in CI), ``make crossings``, ``make twotone``
+   * - C7
+     - No bench printed device voltages, so an off bank switch near the oxide rating could
+       pass unseen.
+     - minor
+     - The ``stress`` bench prints the largest gate-source, gate-drain, drain-source and
+       gate-body voltage of the bank switches, the followers and the sinks with one tone at
+       centre whose peak equals two tones of -20 dBm. The record is in ``doc/crossings.rst``.
+     - ``make crossings``
+   * - C8
+     - Supply power was 4.75 mW at tt against a budget near 4 mW.
+     - minor
+     - The follower is 50 um at about 0.6 mA, and the trim servo trims the pair current.
+       Supply power is 4.46 mW at tt.
+     - ``power`` at tt; project goal on ``supply_power`` (at most 4.8 mW)
+
+Review of the load change
+-------------------------
+
+The load change of C2 was reviewed twice by reviewers who had no part in it. The first
+review read the proposal (resistors to VDD and a small CMFB trim) and ran small operating
+points. The second read the load as built, with the trim servo, the cross-coupled pair and
+the smaller CMFB capacitor, and ran operating points, sweeps and short transients. Figures
+in the failing cases are theirs, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - L1
+     - With the pair current set by its replica alone, the trim's current crossed zero at
+       ss, bcs passives, -40 C and 1.08 V, where the CMFB output railed and the active
+       inductor fell to 92 uA. VSG runs from 0.45 to 0.65 V over the corners while the pair
+       current moves the other way.
+     - serious
+     - An integrating servo in the bias cell compares a copy of one trim with a reference
+       and sets the pair current, so the trims sit at 88 to 93 uA at every corner and both
+       extreme crossings.
+     - project rows ``trim_current`` (at least 50 uA) and ``trim_saturation`` (at least
+       0.1 V); ``ac`` at ``slow_bcs`` in the crossings
+   * - L2
+     - A load sized to survive L1 gave NF 6.36 dB at slow_hot, missing the stretch row.
+     - moderate
+     - With the servo the trim stays small at every corner, and its 0.8 kohm degeneration
+       halves its noise. NF is 5.8 dB at slow_hot on the extracted core.
+     - ``noise`` at every corner, ``f_trim`` share
+   * - L3
+     - The load change alone would not close the tuning range.
+     - moderate
+     - See C1: the resonator is 3 MHz higher.
+     - as C1
+   * - L4
+     - The CMFB loop gain falls with the trim's small gm, and the active inductor at
+       slow_cold was 9 % off its set current.
+     - minor
+     - With the servo and the CMFB amplifier together the active inductor is within 12 % of
+       its replica at the four corners. The CMFB capacitor is 0.3 pF, and the loop keeps
+       67 degrees or more.
+     - project row ``active_inductor_match`` (within 15 %); ``loops`` at every corner
+   * - L5
+     - At ss, bcs passives, -40 C and 1.08 V the servo raises the pair current to
+       1.28 mA, and the input device has 0.123 V across it against a saturation voltage of
+       0.146 V, because the cascode gate comes from a diode at a fixed current.
+     - moderate
+     - See the design note "Cascode gate that follows the servo".
+     - ``ac`` prints ``input_vds_margin_v``; ``ac`` at ``slow_bcs`` in the crossings
+   * - L6
+     - Under mismatch at ss, bcs passives, -40 C and 1.08 V the active inductor ran 129 to
+       205 uA against 150 uA, mostly from the pair's own per-side mismatch, of which the
+       active inductor takes 0.64 in the differential mode.
+     - moderate
+     - Not fixed. The ``active_inductor_match`` row is held at the four corners only, and
+       the mismatch spread at tt and at ``slow_bcs`` is recorded in ``doc/crossings.rst``.
+       Gain and rejection hold over the 30 samples at tt.
+     - ``gain_mismatch`` and ``rejection_mismatch`` rows at tt
+   * - L7
+     - The least load-node conductance read 0.88 mS at slow_cold and 0.72 mS at ff, wcs
+       passives, -40 C and 1.32 V, lower than the design note said, though positive.
+     - minor
+     - The design note gives the extracted figures, and the crossings run ``loops`` at
+       ``fast_wcs``.
+     - project row ``load_conductance`` and its goal; ``make crossings``

@@ -3,15 +3,15 @@
 This is hard IP for the receive path of a low-power 2.4 GHz sensor-node radio: a fully
 differential low-noise amplifier on 1.2 V sg13_lv devices whose load carries an off-chip BAW
 resonator. The resonator's capacitively pulled parallel resonance makes the passband, and
-its low impedance below that, down towards its series resonance (pulled to about 2407 MHz
+its low impedance below that, down towards its series resonance (pulled to about 2410 MHz
 by the bond wires), rejects the image 21.4 MHz below the channel before the mixer. A 5-bit
 cap_cmim bank on static code pins tunes the passband, a feedback source follower drives the
 mixer input (200 fF per side), and off-chip coils of Q 10 match the input to a 100 ohm
 differential source.
 
-The circuit is a first transistor cut. Nothing is drawn yet, and the Verilog-A model is
-not built, so the rows that judge the model, the extracted core and the layout are open
-(see `signoff/pending`).
+The core (input stage, load, bank and followers) is drawn and signed off extracted, and the
+bias cell stays a schematic. The Verilog-A model is not built yet, so the rows that judge
+the model are open (see `signoff/pending`).
 
 ## Block diagram
 
@@ -49,6 +49,38 @@ not built, so the rows that judge the model, the extracted core and the layout a
 | b0 to b4 | in | static tuning code, b4 the MSB, 0 V or VDD |
 | ibias | in | 50 uA bench current |
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
+
+## Resonator and coils
+
+The IP expects a BAW resonator with these Butterworth-Van Dyke values, joined to `x_p` and
+`x_n` through a 1 nH bond wire (0.51 ohm) per terminal, with 100 fF of die pad per pin. The
+series resonance is 3 MHz higher than in the first plan, because the drawn core's wiring
+on the load nodes pulls the passband down (see `doc/design_notes.rst`).
+
+| Parameter | Value |
+|---|---|
+| C0 | 0.40 pF |
+| C1 | 18.0 fF |
+| L1 | 239.8 nH |
+| R1 | 3.65 ohm (Q 1000 at fs) |
+| fs, unloaded | 2422.5 MHz at 27 C |
+| fp, unloaded | 2476.4 MHz at 27 C |
+| series resonance with the bond wires | 2410.2 MHz at 27 C |
+| drift | -19 ppm/K |
+| gate coils | 5.3 nH, Q 10 at 2.45 GHz |
+| degeneration coils | 2.7 nH, Q 10 at 2.45 GHz |
+
+## Layout
+
+`layout/lna_core.py` draws the core with the kit's PCells, one device at a time, and
+`make layout` writes `build/gds/lna_core.gds` (never committed). The input pair and its
+cascodes are split into four units per side in an ABBAABBA row, each bank bit is one cell
+with its units mirrored about its switch, the two halves and the two followers are
+mirrored, and the load nodes run on one straight TopMetal2 track each.
+
+![Drawn core](doc/lna_core_layout.png)
+
+LAYOUT-FIGURES
 
 ## Results
 
