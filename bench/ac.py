@@ -2,13 +2,14 @@
 """ac bench: centre search over the 32 codes, then gain, rejection and tuning."""
 import numpy as np
 
-from lna_bench import (centre_search, control, deck, environment, figure, inner, pmos_copy, read_wrdata,
-                       resistor_copy, run, run_deck)
+from lna_bench import (centre_search, control, deck, environment, figure, inner, nmos_copy, pmos_copy,
+                       read_wrdata, resistor_copy, run, run_deck)
 from lnameas.centre import find_centre
 
 # The core's devices have no names in an extracted netlist, so its currents are read from
 # bench copies held at the same terminal voltages, or from the bench's own coils.
 COPY = "@n.xcopy_trim.nsg13_lv_pmos"
+INPUT_COPY = "@n.xcopy_input.nsg13_lv_nmos"
 REPLICA = "abs(@n.xdut.xbias.xmai_r.nsg13_lv_pmos[ids])"
 
 
@@ -16,7 +17,9 @@ def copies(env):
     return (pmos_copy("copy_ai", "lna_load", "xmai_p", "x_p", "x_p")
             + resistor_copy("copy_trim_source", "lna_load", "xrst_p", inner(env, "xload.st_p"))
             + pmos_copy("copy_trim", "lna_load", "xmtrim_p", "xdut.cmc", "x_p", inner(env, "xload.st_p"))
-            + resistor_copy("copy_r3", "lna_follower", "xr3", inner(env, "xfollower.xp.drain")))
+            + resistor_copy("copy_r3", "lna_follower", "xr3", inner(env, "xfollower.xp.drain"))
+            + nmos_copy("copy_input", "lna_input", "xmin_p", inner(env, "xinput.gate_p"),
+                        inner(env, "xinput.d_p"), "s_p"))
 
 
 # operating-point records as ngspice expressions
@@ -29,6 +32,7 @@ RECORDS = {
     "i_trim_ua": "abs(i(vcopy_trim_source))*1e6",
     "trim_vsd_margin_v": f"abs({COPY}[vds])-abs({COPY}[vdss])",
     "i_follower_ua": "abs(i(vcopy_r3))*1e6",
+    "input_vds_margin_v": f"{INPUT_COPY}[vds]-{INPUT_COPY}[vdss]",
 }
 
 

@@ -162,3 +162,16 @@ def pmos_copy(name, cell, instance, gate, drain, source="vdd"):
     if source == "vdd":
         return lines.replace(f" {name}_s vdd ", " vdd vdd ")
     return lines + f"e{name}_s {name}_s 0 {source} 0 1\n"
+
+
+def nmos_copy(name, cell, instance, gate, drain, source):
+    """Bench lines for a copy of an NMOS with its body on ground, held at its terminal voltages.
+
+    Its drain current is i(v{name}), and its own operating point is @n.x{name}.nsg13_lv_nmos.
+    """
+    w, l, fingers = device_size(cell, instance, ("w", "l", "ng"))
+    return (f"x{name} {name}_d {name}_g {name}_s 0 sg13_lv_nmos w={w} l={l} ng={fingers}\n"
+            f"v{name} {name}_c {name}_d 0\n"
+            f"e{name} {name}_c 0 {drain} 0 1\n"
+            f"e{name}_g {name}_g 0 {gate} 0 1\n"
+            f"e{name}_s {name}_s 0 {source} 0 1\n")
