@@ -45,12 +45,22 @@ xmp_b nbase vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=4.3p ad=4.3p ps=28.4u 
 xmbd nbase nbase nbs vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrbd nbs vss vss rppd w=0.5u l=15.4u
 
-* cascode gate, VGS of a pair-density diode plus 0.22 V on 18 kohm
-* The servo runs the pair at up to 1.28 mA at ss, bcs, -40 C, 1.08 V, and the extra 25 mV
-* splits the 0.43 V at x more evenly between the pair and the cascode there.
-xmp_c vcas vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=4.3p ad=4.3p ps=28.4u pd=28.4u
-xrcas vcas ncas vss rppd w=0.5u l=34.6u
-xmcd ncas ncas vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.6p ad=0.6p ps=5u pd=5u
+* cascode gate
+* The diode takes a quarter of the replica's source less an eighth of the servo sink,
+* 19 to 22 uA, so its current rises where the servo raises the pair current. A resistor
+* in series is avoided because its drop falls with the bcs sheet resistance, just where
+* the pair needs more room.
+* source, the bias diode's 0.6 uA/um (gm/ID 17 at L 0.5)
+xmp_c vcas vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=8.5p ad=8.5p ps=54.7u pd=54.7u
+* sink copy at the sink's density (gm/ID 8 to 11 at L 1), 8 times its degeneration
+xmcs vcas ntf ncs vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=3.36u pd=3.36u
+xrcs ncs vss vss rppd w=0.5u l=30.8u
+* Three 0.9 um devices in series act as one of L 0.39 at 22 uA/um, near gm/ID 7, whose
+* overdrive grows with temperature like the input device's Vdsat. Each keeps L 0.13 so
+* the stack follows the cascode's threshold over the process corners.
+xmcd1 vcas vcas ncas1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.31p ad=0.31p ps=3.16u pd=3.16u
+xmcd2 ncas1 vcas ncas2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.31p ad=0.31p ps=3.16u pd=3.16u
+xmcd3 ncas2 vcas vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.31p ad=0.31p ps=3.16u pd=3.16u
 xccas vcas vss cap_cmim w=10u l=10u
 
 * CM reference, VDD - VSG of a 1/6 replica of the active inductor at 25 uA

@@ -172,8 +172,9 @@ term. The load resistors alone left the gain at 16.4 dB at tt and 15.7 dB at fas
 pair at the active inductor's density, 4 um per device, which puts -0.35 mS on each
 side in the differential mode and acts as a diode in the common mode. Gain is now 17.4
 to 18.8 dB over the corners. The pair is new to the architecture and has not had the
-independent review that the load change had. Its noise share is 0.10 at slow_hot, and
-the least load-node conductance without the resonator stays at 0.99 mS or more.
+independent review that the load change had. Its noise share is 0.10 at slow_hot. On
+the extracted core the least load-node conductance without the resonator is 0.96 mS at
+slow_cold and 1.17 to 1.21 mS at tt, slow_hot and fast_cold (loops).
 
 Top of the tuning range at slow_hot
 -----------------------------------
@@ -189,6 +190,72 @@ uncommitted copy of the bank cell, gained 0.7 MHz and cost 0.35 dB, because the 
 the switch nodes makes most of the bank's load at code 0. About 60 fF per node would still
 have to go, more than the load, the follower and the trims can give.
 
+Input device out of saturation at ss, bcs, -40 C, 1.08 V
+--------------------------------------------------------
+The cascode gate used to be the VGS of a pair-density diode plus 0.22 V on an 18 kohm
+rppd resistor, both fed by a fixed 12 to 15 uA. At ss, bcs, -40 C and 1.08 V (the
+``slow_bcs`` corner of ``bench/design.toml``) the servo runs the pair at 1.28 mA against
+1.11 mA at slow_cold, with the load common mode at the same 0.43 V, because the low sheet
+resistance asks more current of the load resistors. The same low sheet resistance
+(234 against 286 ohm) shrank the resistor's drop, so ``vcas`` came out 39 mV below its
+slow_cold value just where the pair needed more room. The input device had 0.123 V across
+it against a Vdsat of 0.146 V.
+
+We first fed the old diode and resistor from a quarter of the replica's net current,
+which held ``vcas`` level between slow_cold and slow_bcs. The replica current is lower at
+every other corner, though, and in an operating point the input device was left with
+0.024 V at tt and -0.021 V at ff, 85 C, 1.08 V while the slow_cold cascode had only
+0.081 V.
+
+The diode is now a stack of three 0.9 um by 0.13 um devices with no resistor. It is fed by
+a quarter of the replica's PMOS source less an eighth of the servo sink, 19 to 22 uA, so
+its current still rises where the servo takes less from the replica. The stack runs near
+gm/ID 7, and its overdrive grows with temperature as the input device's Vdsat does. Against
+slow_cold, its share of the sink gives the input device about 7 mV more at slow_bcs. The table gives Vds minus Vdsat of the
+input device (``input_vds_margin_v`` of the ac bench after the change, an operating point
+of the same circuit before it) and of the cascode (operating point), on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input, before (V)
+     - Input, now (V)
+     - Cascode, before (V)
+     - Cascode, now (V)
+   * - tt
+     - 0.041
+     - 0.041
+     - 0.282
+     - 0.281
+   * - slow_cold
+     - 0.027
+     - 0.028
+     - 0.112
+     - 0.111
+   * - slow_hot
+     - 0.020
+     - 0.027
+     - 0.119
+     - 0.111
+   * - fast_cold
+     - 0.065
+     - 0.057
+     - 0.443
+     - 0.451
+   * - slow_bcs
+     - -0.023
+     - 0.020
+     - 0.151
+     - 0.108
+
+Gain at slow_bcs rose from 17.05 to 17.14 dB (ac). In 30 mismatch samples at slow_bcs
+the input device keeps 0.006 to 0.034 V (ac), so that corner is still the thinnest. The
+CMFB margin rose by 2 to 4 degrees at the four corners (73.4, 85.5, 79.4 and 71.1 degrees,
+loops). Because the cascode gate now follows ``ntf`` it settles later at power-up (210
+against 153 ns at slow_cold), and although ``cmc`` still sets the start-up time, that went
+from 423 to 431 ns at slow_cold and from 227 to 244 ns at tt (startup).
+
 Known limits of the first cut
 -----------------------------
 These were found while sizing the blocks and are not fixed yet.
@@ -199,9 +266,6 @@ These were found while sizing the blocks and are not fixed yet.
 - The fixed capacitance per load node is about 305 fF at slow_hot, well above the plan's
   250 fF, and the bank alone adds 122 fF of it at code 0. The top of the tuning range at
   slow_hot is 2451.3 MHz, and 2450.6 MHz with 20 fF more per node.
-- At ss, bcs, -40 C and 1.08 V the servo raises the pair current to 1.28 mA, and the
-  input device has 0.13 V of drain voltage against a saturation voltage of 0.15 V, even
-  with the cascode gate 25 mV higher than before.
 - An off bank switch sees VDD plus the signal swing across its gate oxide, about 1.41 V
   at fast_cold at the IIP3 test levels. Device voltages are not checked by any bench.
 - The plan's 0.8 V follower gate is not reachable at 0.6 mA; the gate sits at 0.92 to
