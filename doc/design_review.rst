@@ -42,7 +42,8 @@ schematic of the first transistor cut, except in R1, R3 and R7, whose figures ar
        and make the stage oscillate near 2.46 GHz.
      - serious
      - 40 ohm gate stopper and 8.4 kohm gate bias in the follower, small R3. The least
-       load-node conductance without the resonator is 0.99 mS or more at every corner.
+       load-node conductance without the resonator, on the extracted core, is 0.96 mS at
+       slow_cold and 1.17 to 1.21 mS at the other corners.
      - loops bench prints ``g_load_min_ms``, held by the project row
        ``load_conductance`` and a goal of zero or more
    * - R4
@@ -258,7 +259,11 @@ in the failing cases are theirs, on the schematic.
        1.28 mA, and the input device has 0.123 V across it against a saturation voltage of
        0.146 V, because the cascode gate comes from a diode at a fixed current.
      - moderate
-     - See the design note "Cascode gate that follows the servo".
+     - The cascode gate is now a stack of three small diodes fed by a quarter of the
+       replica's source less an eighth of the servo sink, so it rises where the pair needs
+       room. The input device keeps 0.020 V at ``slow_bcs`` and 0.006 V or more in 30
+       mismatch samples there. Design note "Input device out of saturation at ss, bcs,
+       -40 C, 1.08 V".
      - ``ac`` prints ``input_vds_margin_v``; ``ac`` at ``slow_bcs`` in the crossings
    * - L6
      - Under mismatch at ss, bcs passives, -40 C and 1.08 V the active inductor ran 129 to
