@@ -1,7 +1,7 @@
 # BAW-loaded LNA: set-up, design runs and tests
 
 PYTHON ?= python3
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)

@@ -296,15 +296,20 @@ from 423 to 431 ns at slow_cold and from 227 to 244 ns at tt (startup).
 
 Known limits
 ------------
-These were found while sizing the blocks and are not fixed yet.
+These were found while designing and are not fixed yet.
 
 - The bank adds 0.31 to 0.79 mS per side at code 31 (0.11 to 0.23 mS at the centre
   codes), well above the 0.1 mS that would keep its loss small. A wider switch lowers the
   loss but adds fixed capacitance at code 0, which pulls the top of the range down.
-- The fixed capacitance per load node is about 305 fF at slow_hot, well above the plan's
-  250 fF, and the bank alone adds 122 fF of it at code 0. The top of the tuning range at
-  slow_hot is 2451.3 MHz, and 2450.6 MHz with 20 fF more per node.
-- An off bank switch sees VDD plus the signal swing across its gate oxide, about 1.41 V
-  at fast_cold at the IIP3 test levels. Device voltages are not checked by any bench.
+- An off bank switch carries VDD plus the load-node swing across its gate oxide, 1.644 V
+  at fast_wcs and 1.638 V at fast_cold with one tone whose peak equals two tones of
+  -20 dBm, against the 1.65 V of the kit's rating (``doc/crossings.rst``).
+- At the crossing ff, 85 C, 1.08 V the CMFB trim keeps 0.082 V above saturation, under
+  the 0.1 V that the sign-off corners hold.
+- Under mismatch at ss, bcs passives, -40 C and 1.08 V the active inductor runs up to
+  28 % above its replica in 30 samples (ac), because it takes about two thirds of the
+  input pair's per-side current mismatch.
+- The input device keeps only 6 mV above saturation in the worst of 30 mismatch samples at
+  ss, bcs passives, -40 C and 1.08 V.
 - The plan's 0.8 V follower gate is not reachable at 0.6 mA; the gate sits at 0.92 to
   0.97 V over the corners, and the PMOS feeding its replica has 0.11 V at slow_cold.

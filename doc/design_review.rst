@@ -270,9 +270,10 @@ in the failing cases are theirs, on the schematic.
        205 uA against 150 uA, mostly from the pair's own per-side mismatch, of which the
        active inductor takes 0.64 in the differential mode.
      - moderate
-     - Not fixed. The ``active_inductor_match`` row is held at the four corners only, and
-       the mismatch spread at tt and at ``slow_bcs`` is recorded in ``doc/crossings.rst``.
-       Gain and rejection hold over the 30 samples at tt.
+     - Not fixed. The ``active_inductor_match`` row is held at the four corners only. Over
+       30 samples at ``slow_bcs`` the active inductor runs -1.9 to +27.6 % from its replica
+       (ac), while gain (17.07 to 17.22 dB) and rejection (22.4 to 22.6 dB) hold. The case
+       stands in ``signoff/pending``.
      - ``gain_mismatch`` and ``rejection_mismatch`` rows at tt
    * - L7
      - The least load-node conductance read 0.88 mS at slow_cold and 0.72 mS at ff, wcs

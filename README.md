@@ -78,9 +78,13 @@ cascodes are split into four units per side in an ABBAABBA row, each bank bit is
 with its units mirrored about its switch, the two halves and the two followers are
 mirrored, and the load nodes run on one straight TopMetal2 track each.
 
-![Drawn core](doc/lna_core_layout.png)
+![Drawn core, written by make layout-png from the GDS of make layout](doc/lna_core_layout.png)
 
-LAYOUT-FIGURES
+The core is 197.4 um by 212.5 um. `signoff run signoff/lna_core.toml` gives an area of
+41940 um² (`lna_core.area_um2`, the drawn shapes) and 716 fF of wiring capacitance in all
+(`lna_core.wiring_fF`), of which 63 fF sits on each load node, against the 30 fF that the
+schematic had estimated. It passes drc, lvs and pex, and `core_gain` holds at every corner
+on the extracted netlist.
 
 ## Results
 
@@ -134,23 +138,30 @@ scikit-rf and pytest from PyPI.
 | Command | What it does |
 |---|---|
 | `make typical` | set-up, then every bench at the typical corner through `signoff sim`, with its table in `build/signoff/baw_lna.sim.BENCH/spec/table.md` |
-| `make test` | set-up, then the measurement tests (pytest) and `signoff run` on each configuration in `signoff/` |
-| `make gmid` | the gm/ID tables under `build/gmid/` that the sizes come from |
-| `make twotone` | a two-tone IIP3 record of the transistor circuit at tt, about an hour of CPU, outside CI |
+| `make test` | set-up, the gm/ID tables, the measurement tests (pytest), the layout, and `signoff run` on each configuration in `signoff/` |
+| `make layout` | the drawn core, `build/gds/lna_core.gds`, from `layout/lna_core.py` |
+| `make layout-png` | the picture of the drawn core, `doc/lna_core_layout.png`, from the GDS |
+| `make gmid` | the gm/ID tables under `build/gmid/` that the sizes come from, one corner a run |
+| `make crossings` | each block's shortest bench at the crossing corners, outside CI; the record is `doc/crossings.rst` |
+| `make twotone` | a two-tone IIP3 record of the whole circuit at tt, about an hour of CPU, outside CI |
 
-While designing, one bench at one corner is run with
-`signoff sim signoff/baw_lna.toml BENCH --corner tt`.
+`signoff/baw_lna.toml` signs off the whole IP and `signoff/lna_core.toml` the drawn core
+alone. Block benches, the gm/ID tables, the crossings and long records run through
+`signoff sim` on `bench/design.toml`, which includes the sign-off configuration and adds
+the crossing corners (fast_hot_low, sf, fs, slow_bcs, fast_wcs). While designing, one bench
+at one corner is run with `signoff sim signoff/baw_lna.toml BENCH --corner tt`.
 
 ## Benches
 
 | Bench | Kind | Figures |
 |---|---|---|
-| ac | command `bench/ac.py` | centre search over the 32 codes, gain, rejection, tuning span and ends; notch, load impedance, bias currents and `cmc` for the record |
+| ac | command `bench/ac.py` | centre search over the 32 codes, gain, rejection, tuning span and ends; notch, load impedance, bias currents, margins and `cmc` for the record (currents of the extracted core from bench copies of its devices) |
 | noise | command `bench/noise.py` | NF at centre and each device group's share of the noise factor |
 | sparam | command `bench/sparam.py` | S11dd at centre and the least Rollett K from 0.1 to 10 GHz, through scikit-rf; follower bias for the record |
 | loops | deck `bench/loops.sp` | CMFB and follower phase margins from Tian probes, least load-node conductance without the resonator, CMFB output headroom |
 | power | deck `bench/power.sp` | supply power from a transient |
 | startup | deck `bench/startup.sp` | settling of every bias and common-mode level after a supply ramp |
+| stress | command `bench/stress.py`, design runs only | largest terminal voltages of the bank switches, the followers and the sinks at the largest in-band test level |
 | tran | command `bench/tran.py` | whole-circuit transient with a tone at centre, gain from the output spectrum |
 
 The bench surroundings (BVD resonator with bond wires and pads, Q 10 coils, noiseless
@@ -162,3 +173,4 @@ ports) are in `bench/env/`. The measurement code is the `lnameas` package with i
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them
 - `doc/design_notes.rst`: design failures met while building, with cause and fix
+- `doc/crossings.rst`: the crossing corners, with their figures and the device voltages
