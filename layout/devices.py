@@ -188,3 +188,13 @@ def label_pins(cell, pins):
 def edge_pin(name, x1, y1, x2, y2):
     """A (metal, DBox) pin entry, corners in um."""
     return name, pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def write_block(draw, path):
+    """One block alone in a GDS, each pin labelled, for checking the block by itself."""
+    layout = new_layout()
+    cell, pins = draw(layout)
+    for net, shapes in pins.items():
+        metal, box = shapes[0]
+        label(cell, metal, net, box.center().x, box.center().y)
+    layout.write(path)

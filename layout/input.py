@@ -2,7 +2,7 @@
 import sys
 
 import pya
-from devices import capacitor, label, new_layout, place, rect, resistor, tap, transistor, via, wire
+from devices import capacitor, place, rect, resistor, tap, transistor, via, wire, write_block
 
 # input pair and cascode, split into equal units of one column each
 PAIR = (35, 0.13, 10)
@@ -216,14 +216,5 @@ def draw(layout):
     return cell, pins
 
 
-def main(path):
-    layout = new_layout()
-    cell, pins = draw(layout)
-    for net, shapes in pins.items():
-        metal, box = shapes[0]
-        label(cell, metal, net, box.center().x, box.center().y)
-    layout.write(path)
-
-
 if __name__ == "__main__":
-    main(sys.argv[1])
+    write_block(draw, sys.argv[1])

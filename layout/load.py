@@ -2,7 +2,7 @@
 import sys
 
 import pya
-from devices import boxes, capacitor, edge_pin, label, new_layout, pcell, place, rect, tap, transistor, via
+from devices import boxes, capacitor, edge_pin, pcell, place, rect, tap, transistor, via, write_block
 
 # sizes, as in the schematic
 CROSS = (4, 0.13, 1)
@@ -157,14 +157,5 @@ def draw(layout):
     return cell, pins
 
 
-def main(path):
-    layout = new_layout()
-    cell, pins = draw(layout)
-    for net, shapes in pins.items():
-        metal, box = shapes[0]
-        label(cell, metal, net, box.center().x, box.center().y)
-    layout.write(path)
-
-
 if __name__ == "__main__":
-    main(sys.argv[1])
+    write_block(draw, sys.argv[1])
