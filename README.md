@@ -122,10 +122,13 @@ Figures of `signoff run signoff/baw_lna.toml` in CI on a clean clone, 2026-12-20
 
 <!-- end of results table -->
 
-The IIP3 row is judged on the Verilog-A model, which is not built yet. For the record, a
-two-tone transient of the transistor circuit at tt (`make twotone`, run once on
-2026-12-20, tones 400 kHz apart at -35 dBm available each) reads an IIP3 of -4.1 dBm.
-It was not run at the other corners.
+The rows of `signoff/baw_lna.toml` are simulated on the extracted lna_core with lna_bias as
+its schematic; signoff names that mixed netlist "schematic" in its tables, and the
+netlist column above repeats its word. The IIP3 row is judged on the Verilog-A model,
+which is not built yet. For the record, a two-tone transient of the first transistor cut
+on the schematic at tt (`make twotone`, run once on 2026-12-20, tones 400 kHz apart at
+-35 dBm available each) read an IIP3 of -4.1 dBm. It has not been run on the present
+circuit or the extracted core.
 
 ## Running it
 
