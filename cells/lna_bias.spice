@@ -75,8 +75,7 @@ xmfd vgf vgf nfs vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=11.4u pd=
 xrfs nfs vss vss rppd w=1u l=26.6u
 xcgf vgf vss cap_cmim w=10u l=10u
 
-* follower sink, one 4 um finger of the sink's 8 at 75 uA
-* The 7:1 current ratio against the 8:1 width makes up for the diode's 0.6 V drain.
+* follower sink, one 4 um finger of the sink's 8 at 75 uA, an eighth of its 0.6 mA
 xmp_s vsink vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12 as=22.1p ad=22.1p ps=137.5u pd=137.5u
 xmsd vsink vsink vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 xcsink vsink vss cap_cmim w=10u l=10u

@@ -90,35 +90,40 @@ on the extracted netlist.
 
 <!-- results table, written by tools/results_table.py -->
 
-Figures of `signoff run signoff/baw_lna.toml` in CI on a clean clone, 2026-12-20, on the schematic; a mismatch row shows its worst of 30 samples.
+Figures of `.ci/run` (`signoff run` on signoff/baw_lna.toml and signoff/lna_core.toml) on a clean clone, 2026-12-21; a mismatch row shows its worst of 30 samples, and the last column names the netlist that each figure was simulated on.
 
-| Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|---|---|
-| gain | ≥ 15 | dB | 17.93 | 17.85 | 18.45 | 17.09 |
-| noise_figure | ≤ 7.5 | dB | 6.06 | 5.593 | 7.003 | 5.053 |
-| image_rejection | ≥ 12 | dB | 18.83 | 20.69 | 18.37 | 19.56 |
-| tuning_range | ≥ 11 | MHz | 18.19 | 19.09 | 18.79 | 17.47 |
-| tuning_low | ≤ 2450 | MHz | 2435.8 | 2437.7 | 2431.8 | 2440.4 |
-| tuning_high | ≥ 2450 | MHz | 2454.0 | 2456.8 | 2450.6 | 2457.8 |
-| s11 | ≤ -8 | dB | -40.55 | -22.95 | -20.44 | -19.48 |
-| iip3 | ≥ -20 | dBm | not built |  |  |  |
-| iip3_stretch | ≥ -15 (stretch) | dBm | not built |  |  |  |
-| noise_figure_stretch | ≤ 6 (stretch) | dB | 6.06 | 5.593 | 7.003 | 5.053 |
-| supply_power | ≤ 8 | mW | 4.749 |  |  |  |
-| rollett_k | ≥ 1 |  | 99.46 | 155.1 | 86.5 | 128.9 |
-| cmfb_phase_margin | ≥ 45 | deg | 73.73 | 74.58 | 76.09 | 71.38 |
-| follower_phase_margin | ≥ 45 | deg | 82.52 | 76.82 | 84.01 | 80.52 |
-| startup | ≤ 500 | ns | 212.7 | 312.8 | 272.1 | 161.9 |
-| function_typical | ≥ 15 | dB | 17.9 |  |  |  |
-| function | ≥ 15 | dB | 17.9 | 17.82 | 18.43 | 17.07 |
-| gain_mismatch | ≥ 15 | dB | 17.84 |  |  |  |
-| rejection_mismatch | ≥ 12 | dB | 18.66 |  |  |  |
-| model_agreement | ≤ 1 | dB | not built |  |  |  |
-| load_conductance | ≥ 0 | mS | 1.548 | 1.392 | 1.394 | 1.746 |
-| cmfb_headroom | ≥ 0.1 | V | 0.447 | 0.321 | 0.2999 | 0.607 |
-| active_inductor_current | ≥ 100 and ≤ 250 | uA | 159.2 | 161.5 | 162.9 | 155.1 |
-| follower_bias_match | ≤ 1 | % | 0.0002864 | 0.0006752 | 0 | 0.0003839 |
-| tran_ac_agreement | ≤ 0.3 | dB | 0.02337 | 0.0307 | 0.02386 | 0.0235 |
+| Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold | Netlist |
+|---|---|---|---|---|---|---|---|
+| gain | ≥ 15 | dB | 17.62 | 17.67 | 17.93 | 17.06 | schematic |
+| noise_figure | ≤ 7.5 | dB | 4.918 | 4.202 | 5.749 | 3.979 | schematic |
+| image_rejection | ≥ 12 | dB | 21.38 | 23.48 | 20.73 | 22.56 | schematic |
+| tuning_range | ≥ 11 | MHz | 17.61 | 18.63 | 18.41 | 16.68 | schematic |
+| tuning_low | ≤ 2450 | MHz | 2438.7 | 2440.6 | 2434.8 | 2443.2 | schematic |
+| tuning_high | ≥ 2450 | MHz | 2456.3 | 2459.3 | 2453.2 | 2459.9 | schematic |
+| s11 | ≤ -8 | dB | -26.91 | -22.53 | -17.96 | -26.05 | schematic |
+| iip3 | ≥ -20 | dBm | not built |  |  |  |  |
+| iip3_stretch | ≥ -15 (stretch) | dBm | not built |  |  |  |  |
+| noise_figure_stretch | ≤ 6 (stretch) | dB | 4.918 | 4.202 | 5.749 | 3.979 | schematic |
+| supply_power | ≤ 8 | mW | 4.475 |  |  |  | schematic |
+| rollett_k | ≥ 1 |  | 62.9 | 100.2 | 53.95 | 75.47 | schematic |
+| cmfb_phase_margin | ≥ 45 | deg | 73.39 | 85.52 | 79.38 | 71.05 | schematic |
+| follower_phase_margin | ≥ 45 | deg | 90.56 | 85.04 | 91.81 | 88.79 | schematic |
+| startup | ≤ 500 | ns | 244.4 | 431.4 | 369.3 | 181.4 | schematic |
+| function_typical | ≥ 15 | dB | 17.59 |  |  |  | schematic |
+| function | ≥ 15 | dB | 17.59 | 17.62 | 17.89 | 17.02 | schematic |
+| gain_mismatch | ≥ 15 | dB | 17.56 |  |  |  | schematic |
+| rejection_mismatch | ≥ 12 | dB | 21.26 |  |  |  | schematic |
+| model_agreement | ≤ 1 | dB | not built |  |  |  |  |
+| load_conductance | ≥ 0 | mS | 1.203 | 0.9597 | 1.171 | 1.213 | schematic |
+| cmfb_headroom | ≥ 0.1 | V | 0.4427 | 0.2725 | 0.2661 | 0.6253 | schematic |
+| active_inductor_current | ≥ 100 and ≤ 250 | uA | 159.5 | 166.1 | 165.8 | 153.6 | schematic |
+| active_inductor_match | ≥ -15 and ≤ 15 | % | -1.982 | 11.92 | 8.551 | -11.82 | schematic |
+| trim_current | ≥ 50 | uA | 91.49 | 91.74 | 93.24 | 90.36 | schematic |
+| trim_saturation | ≥ 0.1 | V | 0.2079 | 0.3345 | 0.2081 | 0.2191 | schematic |
+| follower_current | ≥ 400 and ≤ 850 | uA | 597.5 | 503.9 | 539 | 669.8 | schematic |
+| follower_bias_match | ≤ 1 | % | 0.0001674 | 0.0003969 | 0.0001855 | 0.0002986 | schematic |
+| tran_ac_agreement | ≤ 0.3 | dB | 0.03671 | 0.0482 | 0.03617 | 0.03933 | schematic |
+| core_gain | ≥ 15 | dB | 17.62 | 17.67 | 17.93 | 17.06 | layout |
 
 <!-- end of results table -->
 
