@@ -64,7 +64,6 @@ wrdata nodes.txt {" ".join(columns[node] for node in nodes)}
                                   for name, terminals in members.items()})
         for pair, (volts, _) in worst.items():
             figure(f"{group}_{pair}_max_v", volts)
-    figure("tone_dbm", TONE_DBM)
     figure("centre_code", centre.code)
     return 0
 

@@ -13,7 +13,7 @@ xcc x coupled cap_cmim w=26u l=26u
 * 8.4 kohm, 8 ns with the coupling cap, and its 0.12 mS offsets part of the negative input conductance
 xrg vgf coupled vss rhigh w=0.5u l=2.5u
 * 40 ohm gate stopper, a third of the noise that 127 ohm made
-* The least load-node conductance stays at 0.99 mS or more (loops).
+* The least load-node conductance without the resonator stays at 0.96 mS or more (loops, extracted).
 xrs coupled gate vss rppd w=8u l=1u
 
 * follower

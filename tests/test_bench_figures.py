@@ -151,3 +151,38 @@ def test_extracted_core_groups():
 
 def test_extracted_groups_need_the_core():
     assert noise.extracted_groups("* nothing here\n.subckt lna_bias a b\nX0 a b rppd w=1u l=1u\n.ends\n") == {}
+
+
+import lna_bench  # noqa: E402
+
+
+class FakeNetlist:
+    def __init__(self, text):
+        self.text = text
+
+    def read_text(self):
+        return self.text
+
+
+def test_inner_names_follow_the_netlist():
+    schematic = {"netlist": FakeNetlist(".subckt lna_core a b\nxinput a b lna_input\n.ends\n.subckt lna_input a b\n.ends\n")}
+    flat = {"netlist": FakeNetlist(EXTRACTED)}
+    assert lna_bench.inner(schematic, "xfollower.xp.drain") == "xdut.xcore.xfollower.xp.drain"
+    assert lna_bench.inner(flat, "xfollower.xp.drain") == "xdut.xcore.xfollower_xp_drain"
+
+
+def test_copies_take_the_cell_sizes():
+    assert lna_bench.device_size("lna_follower", "xr3") == ("2u", "3.2u")
+    lines = lna_bench.resistor_copy("copy_r3", "lna_follower", "xr3", "node")
+    assert "rppd w=2u l=3.2u" in lines and "ecopy_r3 copy_r3_c 0 node 0 1" in lines
+    trim = lna_bench.pmos_copy("copy_trim", "lna_load", "xmtrim_p", "g", "d", "s")
+    assert "sg13_lv_pmos w=12u l=0.5u ng=2" in trim and "ecopy_trim_s copy_trim_s 0 s 0 1" in trim
+    ai = lna_bench.pmos_copy("copy_ai", "lna_load", "xmai_p", "g", "d")
+    assert "xcopy_ai copy_ai_d copy_ai_g vdd vdd" in ai and "_s " not in ai
+
+
+def test_copy_of_a_missing_device_fails():
+    with pytest.raises(lna_bench.BenchError):
+        lna_bench.device_size("lna_follower", "xnothere")
+    with pytest.raises(KeyError):
+        lna_bench.device_size("lna_follower", "xr3", ("w", "nf"))
