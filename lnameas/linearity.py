@@ -16,6 +16,8 @@ class Intercept:
     iip3_dbm: float
     first_dbm: float
     second_dbm: float
+    im3_lower: float = 0.0
+    im3_upper: float = 0.0
 
 
 def window(name, points):
@@ -86,7 +88,24 @@ def iip3_dbm(first, second, im3_first, im3_second, tone_dbm):
         raise SpectrumError("tone amplitudes must be positive and finite")
     first_dbm = tone_dbm + 10 * np.log10(first / im3_first)
     second_dbm = tone_dbm + 10 * np.log10(second / im3_second)
-    return Intercept(float(min(first_dbm, second_dbm)), float(first_dbm), float(second_dbm))
+    return Intercept(float(min(first_dbm, second_dbm)), float(first_dbm), float(second_dbm),
+                     float(im3_first), float(im3_second))
+
+
+def third_order_slope(low, high):
+    """Slope in dB/dB of the larger third-order product between two Intercepts.
+
+    low and high are (tone_dbm, Intercept) pairs at two input levels. A true
+    third-order product rises 3 dB for each dB of input.
+    """
+    (low_dbm, low_intercept), (high_dbm, high_intercept) = low, high
+    if not high_dbm > low_dbm:
+        raise SpectrumError("the second level must be above the first")
+    low_product = max(low_intercept.im3_lower, low_intercept.im3_upper)
+    high_product = max(high_intercept.im3_lower, high_intercept.im3_upper)
+    if low_product <= 0 or high_product <= 0:
+        raise SpectrumError("third-order products must be positive")
+    return float(20 * np.log10(high_product / low_product) / (high_dbm - low_dbm))
 
 
 def two_tone_iip3(frequency, bins, first_hz, second_hz, tone_dbm, window_name="blackmanharris"):

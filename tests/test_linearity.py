@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from lnameas.linearity import (SpectrumError, available_power_dbm, iip3_dbm, spectrum, tone_amplitude,
-                               two_tone_iip3)
+from lnameas.linearity import (Intercept, SpectrumError, available_power_dbm, iip3_dbm, spectrum,
+                               third_order_slope, tone_amplitude, two_tone_iip3)
 
 RATE = 1e6
 POINTS = 1 << 14
@@ -111,3 +111,31 @@ def test_bad_record_raises():
         spectrum(np.arange(32.0), np.zeros(32), "kaiser")
     with pytest.raises(SpectrumError, match="one length"):
         spectrum(np.arange(32.0), np.zeros(31))
+
+
+def test_cubic_products_rise_three_to_one():
+    first, second = 2000 * RESOLUTION, 2020 * RESOLUTION
+    low = cubic_iip3(10.0, -2.0, first, second, amplitude=0.01)
+    high = cubic_iip3(10.0, -2.0, first, second, amplitude=0.02)
+    low_dbm = available_power_dbm(0.02)
+    high_dbm = available_power_dbm(0.04)
+    assert third_order_slope((low_dbm, low), (high_dbm, high)) == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_slope_follows_the_larger_product(swap):
+    # the larger product rises 12 dB for 6 dB of input; the smaller one is ignored
+    low_sides, high_sides = (1e-3, 1e-5), (3.981e-3, 1e-4)
+    if swap:
+        low_sides, high_sides = low_sides[::-1], high_sides[::-1]
+    low = Intercept(0.0, 0.0, 0.0, *low_sides)
+    high = Intercept(0.0, 0.0, 0.0, *high_sides)
+    assert third_order_slope((-30.0, low), (-24.0, high)) == pytest.approx(2.0, abs=1e-3)
+
+
+def test_slope_needs_rising_levels_and_products():
+    low = Intercept(0.0, 0.0, 0.0, 1e-3, 1e-3)
+    with pytest.raises(SpectrumError, match="above the first"):
+        third_order_slope((-24.0, low), (-30.0, low))
+    with pytest.raises(SpectrumError, match="positive"):
+        third_order_slope((-30.0, low), (-24.0, Intercept(0.0, 0.0, 0.0)))
