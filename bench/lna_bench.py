@@ -34,8 +34,8 @@ def environment():
     }
 
 
-def deck(env, title, body, source=True):
-    """A whole-circuit deck around lna_top with the standard surroundings and the resonator."""
+def deck(env, title, body, source=True, resonator=True):
+    """A whole-circuit deck around lna_top with the standard surroundings and, unless told not to, the resonator."""
     lines = [
         title,
         f".include {env['header']}",
@@ -52,7 +52,8 @@ def deck(env, title, body, source=True):
     lines.append(f".include {ROOT}/bench/env/lna_tb.spice")
     if source:
         lines.append(f".include {ROOT}/bench/env/lna_source.spice")
-    lines.append("xbaw x_p x_n baw_module")
+    if resonator:
+        lines.append("xbaw x_p x_n baw_module")
     lines.append("xdut g_p g_n s_p s_n x_p x_n out_p out_n b0 b1 b2 b3 b4 ibias vdd 0 lna_top")
     lines.append(body)
     lines.append(".end")
