@@ -88,14 +88,11 @@ def group_of(device, core=None):
     return "other"
 
 
-def main():
-    env = environment()
-    centre = find_centre(centre_search(env))
-    frequency = centre.frequency_hz
-
+def simulate(env, code, frequency, folder):
+    """.noise at one code around frequency; returns the NF in dB, the transfer and the noise vectors."""
     body = control(f"""
 set filetype=ascii
-alterparam code = {centre.code}
+alterparam code = {code}
 reset
 ac lin 3 {frequency - 1e6} {frequency + 1e6}
 let h = v(out_p)-v(out_n)
@@ -105,14 +102,22 @@ noise v(out_p,out_n) vsrc lin 3 {frequency - 1e6} {frequency + 1e6} 1
 setplot noise1
 write noise.raw all
 """)
-    folder = env["folder"] / "noise"
     run_deck(deck(env, "LNA noise at centre", body), folder)
     transfer = read_wrdata(folder / "transfer.txt")
     vectors = read_raw_ascii(folder / "noise.raw")["Noise Spectral Density Curves"]
     output_noise = vectors["onoise_spectrum"] ** 2
-    total = float(output_noise[1])
+    nf_db = noise_figure_db(transfer["frequency"].real, output_noise, transfer["h"], frequency)
+    return nf_db, transfer, vectors
 
-    figure("nf_db", noise_figure_db(transfer["frequency"].real, output_noise, transfer["h"], frequency))
+
+def main():
+    env = environment()
+    centre = find_centre(centre_search(env))
+    frequency = centre.frequency_hz
+    nf_db, transfer, vectors = simulate(env, centre.code, frequency, env["folder"] / "noise")
+    total = float(vectors["onoise_spectrum"][1] ** 2)
+
+    figure("nf_db", nf_db)
     figure("centre_mhz", frequency / 1e6)
 
     # each group's share of F - 1, so the shares add up to F - 1
