@@ -11,8 +11,9 @@ DESIGN := bench/design.toml
 SIGNOFF_CORNERS := tt,slow_cold,slow_hot,fast_cold
 CROSSINGS := fast_hot_low,sf,fs,slow_bcs,fast_wcs
 CROSSING_BENCHES := ac noise loops startup stress follower_p1db bank_tune
+MODEL := build/model/lna_baw.osdi
 
-.PHONY: setup gmid typical test pytest signoff twotone crossings clean layout layout-png
+.PHONY: setup model gmid typical test pytest signoff twotone crossings clean layout layout-png
 
 setup: $(VENV)/.installed
 
@@ -21,11 +22,20 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --no-cache-dir -q -e '.[test]'
 	touch $@
 
-gmid: setup
+# Every configuration that includes signoff/baw_lna.toml loads the compiled model in each
+# simulation, so every target that runs signoff needs it first.
+model: $(MODEL)
+
+# OpenVAF tunes for the build machine's own CPU unless told otherwise
+$(MODEL): model/lna_baw.va
+	mkdir -p $(dir $@)
+	openvaf --target_cpu generic $< -o $@
+
+gmid: setup model
 	signoff sim $(DESIGN) gmid --corner $(SIGNOFF_CORNERS) --samples 0
 
 # the benches at the typical corner, with the results table
-typical: setup
+typical: setup model
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/baw_lna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -35,7 +45,7 @@ test: gmid pytest signoff
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup layout
+signoff: setup model layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	cat signoff/pending
 
@@ -43,11 +53,11 @@ clean:
 	rm -rf build/signoff build/runs
 
 # two-tone IIP3 of the transistor circuit, a long record kept out of CI
-twotone: setup
+twotone: setup model
 	signoff sim $(DESIGN) twotone --corner tt --samples 0
 
 # each block's shortest bench at the crossings, outside CI; the record is doc/crossings.rst
-crossings: setup
+crossings: setup model
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(DESIGN) $$bench --corner $(CROSSINGS) --samples 0 \
