@@ -2,11 +2,13 @@
 """model bench: the Verilog-A model's parameters from transistor runs at this corner, then its IIP3, gain and NF."""
 import numpy as np
 
-from lna_bench import (ROOT, BenchError, centre_search, control, deck, environment, figure, read_wrdata, run,
-                       run_deck)
-from lnameas.centre import find_centre
-from lnameas.modelfit import (FitError, cubic_coefficient, input_noise, parallel_rlc, series_rlc,
-                              transconductance)
+import lna_model
+import noise
+from compression import compression
+from lna_bench import (ROOT, SEARCH_START_HZ, SEARCH_STEP_HZ, SEARCH_STOP_HZ, BenchError, centre_search, control,
+                       deck, environment, figure, read_wrdata, run, run_deck)
+from lnameas.centre import find_centre, peak
+from lnameas.modelfit import cubic_coefficient, input_noise, parallel_rlc, series_rlc, transconductance
 
 FIT_START_HZ = 2.35e9
 FIT_STOP_HZ = 2.55e9
@@ -128,7 +130,7 @@ def parameters(env, centre, folder):
         raise BenchError(f"load node less follower and bank leaves G {shunt_conductance:g} S, C {shunt_capacitance:g} F")
     gain = np.interp(frequency, grid, np.abs(load["follower"]))
 
-    return {
+    return network, {
         "r_in": network.resistance, "l_in": network.inductance, "c_in": network.capacitance,
         "gm": gm,
         "r_load": 1 / shunt_conductance, "l_load": total.inductance, "c_load": shunt_capacitance,
@@ -141,12 +143,46 @@ def parameters(env, centre, folder):
 def main():
     env = environment()
     centre = find_centre(centre_search(env))
+    frequency = centre.frequency_hz
     folder = env["folder"] / "model"
-    fitted = parameters(env, centre, folder)
-    for name, value in fitted.items():
-        print(f"# {name} {value:.6g}")
+
+    # parameters from the transistor runs at this corner
+    network, fitted = parameters(env, centre, folder)
+    nf_db, _, _ = noise.simulate(env, centre.code, frequency, folder / "noise")
+    squeeze = compression(env, centre.code, frequency, folder / "compression")
+    values = lna_model.default_parameters()
+    values.update(fitted)
+    values["vn2"] = input_noise(nf_db)
+    values["k3"] = cubic_coefficient(squeeze.c, network, frequency)
+    (env["folder"] / "model_parameters.txt").write_text(
+        "".join(f"{name} = {values[name]:.6g}\n" for name in lna_model.PARAMETERS))
+
+    # the model at the same corner, its header giving the temperature
+    grid = np.arange(SEARCH_START_HZ, SEARCH_STOP_HZ + SEARCH_STEP_HZ / 2, SEARCH_STEP_HZ)
+    response = lna_model.gain(values, grid, folder / "run", header=env["header"])
+    found = peak(grid, response)
+    if found is None:
+        raise BenchError("the model's gain has no peak inside the search band")
+    model_centre_hz, model_gain_db = found
+    nf_model_db = lna_model.noise_figure(values, frequency, folder / "run", header=env["header"])
+    low, high, slope = lna_model.two_tone(values, frequency, folder / "run", header=env["header"])
+
+    figure("iip3_dbm", low.iip3_dbm)
+    figure("iip3_high_dbm", high.iip3_dbm)
+    figure("im3_slope", slope)
+    figure("gain_error_db", abs(model_gain_db - centre.gain_db))
+    figure("model_gain_db", model_gain_db)
     figure("gain_db", centre.gain_db)
-    figure("centre_mhz", centre.frequency_hz / 1e6)
+    figure("model_centre_mhz", model_centre_hz / 1e6)
+    figure("centre_mhz", frequency / 1e6)
+    figure("nf_model_db", nf_model_db)
+    figure("nf_db", nf_db)
+    figure("cubic_iip3_dbm", squeeze.cubic_iip3_dbm)
+    figure("real_cubic_iip3_dbm", squeeze.real_cubic_iip3_dbm)
+    figure("p1db_dbm", squeeze.p1db_dbm)
+    figure("follower_p1db_dbm", squeeze.follower_p1db_dbm)
+    figure("follower_triode_dbm", squeeze.follower_triode_dbm)
+    figure("sink_triode_dbm", squeeze.sink_triode_dbm)
     return 0
 
 
