@@ -24,11 +24,14 @@ $(VENV)/.installed: pyproject.toml
 gmid: setup
 	signoff sim $(DESIGN) gmid --corner $(SIGNOFF_CORNERS) --samples 0
 
-# the benches at the typical corner, with the results table
+# the benches at the typical corner, then one table of all their figures
 typical: setup
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/baw_lna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
+	python3 tools/results_table.py --print --corners tt --config signoff/baw_lna.toml \
+	  --values $(BENCHES:%=build/signoff/baw_lna.sim.%/spec/values.csv) \
+	  --run "signoff sim on signoff/baw_lna.toml, one bench at a time at tt with --samples 0, $$(date +%F)"
 
 test: gmid pytest signoff
 

@@ -81,3 +81,72 @@ def test_second_configuration_adds_its_rows(tmp_path):
                                [tmp_path / "config.toml", second / "config.toml"], "run")
     assert cells(text, "core_gain")[3:8] == ["", "", "16.5", "", "extracted"]
     assert cells(text, "gain")[3] == "18"
+
+
+def one_bench_run(folder, records):
+    folder.mkdir()
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},dB,schematic" for row, where, value in records]
+    (folder / "values.csv").write_text("\n".join(lines) + "\n")
+    return folder / "values.csv"
+
+
+def test_runs_of_one_configuration_make_one_table(tmp_path):
+    write(tmp_path, [])
+    ac = one_bench_run(tmp_path / "ac", [("gain", "tt", 17.62)])
+    noise = one_bench_run(tmp_path / "noise", [("noise_figure", "tt", 4.918)])
+    text = results_table.table([[ac, noise]], [tmp_path / "config.toml"], "run", corners=["tt"])
+    assert "| Row | Limit | Unit | tt | Netlist |" in text
+    assert cells(text, "gain") == ["gain", "≥ 15", "dB", "17.62", "schematic"]
+    assert cells(text, "noise_figure") == ["noise_figure", "≤ 7.5", "dB", "4.918", "schematic"]
+    assert "mismatch" not in text
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_row_in_two_runs_keeps_its_worst_in_either_order(tmp_path, swap):
+    write(tmp_path, [])
+    first = one_bench_run(tmp_path / "first", [("gain", "tt", 16.0), ("noise_figure", "tt", 6.9)])
+    second = one_bench_run(tmp_path / "second", [("gain", "tt", 17.5), ("noise_figure", "tt", 6.5)])
+    runs = [second, first] if swap else [first, second]
+    text = results_table.table([runs], [tmp_path / "config.toml"], "run", corners=["tt"])
+    assert cells(text, "gain")[3] == "16"
+    assert cells(text, "noise_figure")[3] == "6.9"
+
+
+def test_row_without_values_is_not_run_or_not_built(tmp_path):
+    write(tmp_path, [("gain", "tt", 17.6)])
+    config = tmp_path / "config.toml"
+    config.write_text(config.read_text() + '\n[[bench]]\nname = "noise"\ncommand = "python3 noise.py"\n'
+                      '\n[[spec]]\nname = "iip3"\nfigure = "model.iip3_dbm"\nmin = -20\nunit = "dBm"\n')
+    text = results_table.table(tmp_path / "values.csv", config, "run")
+    assert cells(text, "noise_figure")[3] == "not run"
+    assert cells(text, "iip3")[3] == "not built"
+    assert cells(text, "gain")[3] == "17.6"
+
+
+def test_configurations_pair_with_values_files():
+    assert results_table.runs_of(["a", "b", "c"], ["x"]) == [("x", ["a", "b", "c"])]
+    assert results_table.runs_of(["a", "b"], ["x", "y"]) == [("x", ["a"]), ("y", ["b"])]
+    with pytest.raises(ValueError):
+        results_table.runs_of(["a", "b", "c"], ["x", "y"])
+
+
+def test_one_missing_run_fails(tmp_path):
+    write(tmp_path, [("gain", "tt", 17.6)])
+    with pytest.raises(FileNotFoundError):
+        results_table.table([[tmp_path / "values.csv", tmp_path / "absent" / "values.csv"]],
+                            [tmp_path / "config.toml"], "run")
+
+
+@pytest.mark.parametrize("content", ["", "name,value\ngain,17.6\n", "row,where,value,unit,netlist\ngain,tt\n"])
+def test_garbled_values_file_fails(tmp_path, content):
+    write(tmp_path, [])
+    (tmp_path / "values.csv").write_text(content)
+    with pytest.raises(ValueError):
+        results_table.table(tmp_path / "values.csv", tmp_path / "config.toml", "run")
+
+
+def test_mismatch_samples_are_counted(tmp_path):
+    write(tmp_path, [("gain", f"tt sample {index}", 17 + index / 10) for index in range(1, 4)])
+    text = results_table.table(tmp_path / "values.csv", tmp_path / "config.toml", "run")
+    assert "worst of 3 samples" in text
+    assert cells(text, "gain")[3] == "17.1"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the README's table of results at every corner from a signoff run's spec/values.csv."""
+"""Write the README's table of results at every corner from signoff runs' spec/values.csv."""
 import argparse
 import csv
 import pathlib
@@ -9,6 +9,7 @@ import tomllib
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 BEGIN = "<!-- results table, written by tools/results_table.py -->"
 END = "<!-- end of results table -->"
+COLUMNS = ("row", "where", "value", "netlist")
 
 
 def limit_text(row):
@@ -21,49 +22,97 @@ def limit_text(row):
     return text + " (stretch)" if row.get("stretch") else text
 
 
-def rows_of(configuration):
+def included(configuration):
     data = tomllib.loads(configuration.read_text())
-    rows = []
-    for name in data.get("include", []) if isinstance(data.get("include"), list) else [data.get("include")]:
-        if name:
-            rows += tomllib.loads(pathlib.Path(name).read_text()).get("spec", [])
-    return rows + data.get("spec", [])
+    names = data.get("include", [])
+    names = names if isinstance(names, list) else [names]
+    return data, [tomllib.loads(pathlib.Path(name).read_text()) for name in names if name]
+
+
+def rows_of(configuration):
+    data, includes = included(configuration)
+    return [row for part in includes for row in part.get("spec", [])] + data.get("spec", [])
+
+
+def benches_of(configuration):
+    data, includes = included(configuration)
+    return {bench["name"] for part in includes + [data] for bench in part.get("bench", [])}
 
 
 def read_values(values_path):
     values = {}
     with open(values_path, newline="") as handle:
-        for record in csv.DictReader(handle):
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not set(COLUMNS) <= set(reader.fieldnames):
+            raise ValueError(f"{values_path}: header must name {', '.join(COLUMNS)}")
+        for number, record in enumerate(reader, start=2):
+            if any(record.get(column) is None for column in COLUMNS):
+                raise ValueError(f"{values_path}:{number}: short line")
             corner = record["where"].split(" sample ")[0]
-            values.setdefault((record["row"], corner), []).append((float(record["value"]), record["netlist"]))
+            values.setdefault((record["row"], corner), []).append(
+                (float(record["value"]), record["netlist"], record["where"]))
     return values
 
 
-def table(values_paths, configurations, run_name):
-    """The table of every row of the configurations, each read from its own values file."""
+def merged_values(values_paths):
+    """Values of several runs of one configuration, so a row found in two runs keeps both."""
+    values = {}
+    for path in values_paths:
+        for key, found in read_values(path).items():
+            values.setdefault(key, []).extend(found)
+    return values
+
+
+def runs_of(values_paths, configurations):
+    """Pair configurations with their values files: one configuration for all of them, or one each."""
+    if len(configurations) == 1:
+        return [(configurations[0], list(values_paths))]
+    if len(configurations) == len(values_paths):
+        return [(configuration, [path]) for configuration, path in zip(configurations, values_paths)]
+    raise ValueError("give one configuration for all the values files, or one for each")
+
+
+def table(values_paths, configurations, run_name, corners=CORNERS):
+    """The table of every row of the configurations.
+
+    values_paths pairs with configurations, and each entry is a values file or a list of them
+    from runs of that configuration.
+    """
     if isinstance(values_paths, (str, pathlib.Path)):
         values_paths, configurations = [values_paths], [configurations]
-    lines = [BEGIN, "",
-             f"Figures of {run_name}; a mismatch row shows its worst of 30 samples, and the last column"
-             " names the netlist that each figure was simulated on.",
-             "", "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for values_path, configuration in zip(values_paths, configurations):
-        values = read_values(values_path)
-        for row in rows_of(pathlib.Path(configuration)):
+    runs = []
+    for paths, configuration in zip(values_paths, configurations):
+        paths = [paths] if isinstance(paths, (str, pathlib.Path)) else paths
+        runs.append((pathlib.Path(configuration), merged_values(paths)))
+
+    samples = max((sum(" sample " in where for _, _, where in found) for _, values in runs
+                   for found in values.values()), default=0)
+    intro = f"Figures of {run_name}"
+    if samples > 1:
+        intro += f"; a mismatch row shows its worst of {samples} samples"
+    intro += ", and the last column names the netlist that each figure was simulated on."
+    lines = [BEGIN, "", intro,
+             "", "| Row | Limit | Unit | " + " | ".join(corners) + " | Netlist |",
+             "|---|---|---|" + "---|" * len(corners) + "---|"]
+
+    for configuration, values in runs:
+        benches = benches_of(configuration)
+        for row in rows_of(configuration):
             cells = []
             netlists = set()
-            for corner in CORNERS:
+            for corner in corners:
                 found = values.get((row["name"], corner))
                 if not found:
                     cells.append("")
                     continue
-                numbers = [value for value, _ in found]
-                netlists.update(netlist for _, netlist in found)
+                numbers = [value for value, _, _ in found]
+                netlists.update(netlist for _, netlist, _ in found)
                 worst = min(numbers) if "min" in row else max(numbers)
                 cells.append(f"{worst:.1f}" if abs(worst) >= 1000 else f"{worst:.4g}")
             if not any(cells):
-                cells = ["not built"] + [""] * (len(CORNERS) - 1)
+                # a row whose bench exists but was left out of these runs
+                built = row["figure"].split(".")[0] in benches
+                cells = ["not run" if built else "not built"] + [""] * (len(corners) - 1)
             lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                          + f" | {', '.join(sorted(netlists))} |")
     lines += ["", END]
@@ -76,13 +125,22 @@ def main():
                                                          "build/signoff/lna_core/spec/values.csv"])
     parser.add_argument("--config", nargs="+", default=["signoff/baw_lna.toml", "signoff/lna_core.toml"])
     parser.add_argument("--run", default="`signoff run` on signoff/baw_lna.toml and signoff/lna_core.toml")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="columns, comma-separated")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--print", action="store_true", help="print the table instead of writing the README")
     args = parser.parse_args()
 
-    if len(args.values) != len(args.config):
-        print("give one values file for each configuration", file=sys.stderr)
+    try:
+        runs = runs_of(args.values, args.config)
+        text = table([paths for _, paths in runs], [configuration for configuration, _ in runs], args.run,
+                     [corner for corner in args.corners.split(",") if corner])
+    except (OSError, ValueError, KeyError) as error:
+        print(f"results table: {error}", file=sys.stderr)
         return 1
-    text = table(args.values, args.config, args.run)
+    if args.print:
+        print(text.removeprefix(BEGIN + "\n\n").removesuffix("\n\n" + END))
+        return 0
+
     readme = pathlib.Path(args.readme)
     content = readme.read_text()
     if BEGIN in content and END in content:
