@@ -30,17 +30,36 @@ def s_matrix(data, ports=4):
     return np.moveaxis(np.array(columns), 2, 0)
 
 
-def write_touchstone(path, frequency_hz, s):
-    """Write a 4-port file, ports g_p, g_n, out_p, out_n, 50 ohm each."""
+def write_touchstone(path, frequency_hz, s, comments=None):
+    """Write a 4-port file, ports g_p, g_n, out_p, out_n, 50 ohm each, with comments as ! lines at the top."""
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     s = np.asarray(s, dtype=complex)
     if s.shape != (len(frequency_hz), 4, 4):
         raise TouchstoneError(f"S must be (N, 4, 4) for {len(frequency_hz)} frequencies, got {s.shape}")
+    if np.any(np.diff(frequency_hz) <= 0):
+        raise TouchstoneError("frequency grid is not increasing")
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency_hz, unit="Hz"), s=s, z0=Z0,
-                           name=pathlib.Path(path).stem)
+                           name=pathlib.Path(path).stem, comments=comments)
     path = pathlib.Path(path).with_suffix(".s4p")
     network.write_touchstone(str(path.with_suffix("")), form="ri")
     return path
+
+
+def join_sweeps(coarse, fine):
+    """One grid from two (frequency, S) sweeps, the fine one in place of the coarse one over its span."""
+    (coarse_hz, coarse_s), (fine_hz, fine_s) = [(np.asarray(hz, dtype=float), np.asarray(s, dtype=complex))
+                                                for hz, s in (coarse, fine)]
+    for hz, s in ((coarse_hz, coarse_s), (fine_hz, fine_s)):
+        if hz.ndim != 1 or len(hz) == 0 or s.shape[:1] != hz.shape:
+            raise TouchstoneError("each sweep needs one S matrix for each of its frequencies")
+        if np.any(np.diff(hz) <= 0):
+            raise TouchstoneError("frequency grid is not increasing")
+    if coarse_s.shape[1:] != fine_s.shape[1:]:
+        raise TouchstoneError(f"sweeps of {coarse_s.shape[1:]} and {fine_s.shape[1:]} ports")
+    outside = (coarse_hz < fine_hz[0]) | (coarse_hz > fine_hz[-1])
+    frequency = np.concatenate([coarse_hz[outside], fine_hz])
+    order = np.argsort(frequency, kind="stable")
+    return frequency[order], np.concatenate([coarse_s[outside], fine_s])[order]
 
 
 def mixed_mode(path):

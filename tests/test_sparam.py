@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lnameas.sparam import (TouchstoneError, least_k, mixed_mode, s11dd_db, s_matrix,
+from lnameas.sparam import (TouchstoneError, join_sweeps, least_k, mixed_mode, s11dd_db, s_matrix,
                             write_touchstone)
 from lnameas.wrdata import read_wrdata
 
@@ -118,3 +118,43 @@ def test_missing_sp_vector():
     with pytest.raises(TouchstoneError, match="S_4_4"):
         s_matrix({f"S_{row}_{column}": np.zeros(2) for row in range(1, 5) for column in range(1, 5)
                   if (row, column) != (4, 4)})
+
+
+def test_touchstone_comments_lead_the_file(tmp_path):
+    path = write_touchstone(tmp_path / "noted.s4p", FREQUENCY, pads(0.5), comments="ports at the pads\nblocks in")
+    lines = path.read_text().splitlines()
+    assert lines[:2] == ["!ports at the pads", "!blocks in"]
+    network = mixed_mode(path)
+    np.testing.assert_allclose(network.s[:, 1, 0], 0.5, atol=1e-12)
+
+
+def test_touchstone_refuses_a_grid_out_of_order(tmp_path):
+    with pytest.raises(TouchstoneError):
+        write_touchstone(tmp_path / "shuffled.s4p", FREQUENCY[::-1], pads(0.5))
+
+
+def sweep(frequency, value):
+    return frequency, np.full((len(frequency), 4, 4), value, dtype=complex)
+
+
+@pytest.mark.parametrize("band", [(0.1e9, 0.3e9), (2.35e9, 2.55e9), (9.8e9, 10e9)])
+def test_fine_sweep_replaces_the_coarse_one_over_its_span(band):
+    coarse = sweep(FREQUENCY, 0.25)
+    fine_hz = np.linspace(*band, 41)
+    frequency, s = join_sweeps(coarse, sweep(fine_hz, 0.75))
+    assert np.all(np.diff(frequency) > 0)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    np.testing.assert_array_equal(frequency[inside], fine_hz)
+    assert np.all(s[inside] == 0.75) and np.all(s[~inside] == 0.25)
+    assert len(frequency) == 41 + np.count_nonzero((FREQUENCY < band[0]) | (FREQUENCY > band[1]))
+
+
+@pytest.mark.parametrize("bad", ["order", "shape", "ports"])
+def test_garbled_sweeps_are_refused(bad):
+    coarse = sweep(FREQUENCY, 0.25)
+    fine_hz = np.linspace(2.35e9, 2.55e9, 41)
+    fine = {"order": sweep(fine_hz[::-1], 0.75),
+            "shape": (fine_hz, np.zeros((40, 4, 4))),
+            "ports": (fine_hz, np.zeros((41, 2, 2)))}[bad]
+    with pytest.raises(TouchstoneError):
+        join_sweeps(coarse, fine)
