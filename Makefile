@@ -64,3 +64,24 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png
+
+# datasheet: the Touchstone file and the plots, outside CI
+.PHONY: touchstone plots
+DATASHEET_RUNS := build/signoff/design.sim
+
+touchstone: setup layout
+	signoff sim $(DESIGN) touchstone --corner tt --samples 0
+	rm -rf build/touchstone && mkdir -p build/touchstone
+	cp $(DATASHEET_RUNS).touchstone/spec/touchstone/tt/*.s4p build/touchstone/
+
+$(VENV)/.plot: $(VENV)/.installed
+	$(VENV)/bin/pip install --no-cache-dir -q -e '.[plot]'
+	touch $@
+
+# two corners at a time, since each corner is one ngspice process on a shared machine
+plots: setup layout $(VENV)/.plot
+	signoff sim $(DESIGN) tuning --corner $(SIGNOFF_CORNERS) --samples 0 -j 2
+	signoff sim $(DESIGN) noise_curve --corner tt --samples 0
+	python3 tools/plots.py gain_by_code $(DATASHEET_RUNS).tuning/spec/tuning/tt doc/lna_gain_by_code.png
+	python3 tools/plots.py centre_by_code $(DATASHEET_RUNS).tuning/spec/tuning doc/lna_centre_by_code.png
+	python3 tools/plots.py nf_curve $(DATASHEET_RUNS).noise_curve/spec/noise_curve/tt doc/lna_nf_curve.png

@@ -1,0 +1,478 @@
+BAW-loaded 2.45 GHz LNA on SG13G2
+==================================
+
+This is a fully differential low-noise amplifier for the receive path of a 2.4 GHz
+sensor-node radio, built on 1.2 V sg13_lv devices of IHP SG13G2. An off-chip BAW resonator
+sits across the two load nodes. Its capacitively pulled parallel resonance makes the
+passband (7.5 MHz between the 3 dB points at the centre code at tt), and its low impedance
+below that, towards the series resonance that the bond wires pull to about 2410 MHz,
+rejects the image 21.4 MHz below the channel before the mixer. A 5-bit cap_cmim bank on
+static code pins tunes the passband over about 17 MHz, and a feedback source follower per
+side drives the mixer input (200 fF per side). The input is matched to a 100 ohm
+differential source by off-chip gate and degeneration coils of Q 10.
+
+The IP is delivered as two cells. ``lna_core`` (input pair with its CMFB, active-inductor
+load, tuning bank and followers) is drawn, and every result below is simulated on its
+extracted netlist. ``lna_bias`` (the mirror from the 50 uA reference and the replicas that
+set each bias) is a schematic. ``lna_top`` joins the two and is the view that an
+integrator instantiates.
+
+The IP contains no synthesised logic. The tuning code arrives on static pins and drives
+one inverter pair per bank bit, so there is no logic bench, no digital flow and no logic
+fault to report.
+
+Pins
+----
+
+Pins of ``lna_top``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - g_p, g_n
+     - in
+     - RF input from the gate coils, DC-blocked inside by 3 pF
+   * - s_p, s_n
+     - inout
+     - sources of the input pair, to ground through the degeneration coils
+   * - x_p, x_n
+     - inout
+     - load nodes, to the BAW resonator through pads and bond wires (common mode 0.65 V at tt)
+   * - out_p, out_n
+     - out
+     - to the mixer input, DC level near 0.35 V, specified into 200 fF per side
+   * - b0 to b4
+     - in
+     - tuning code, b4 the MSB, each bit at 0 V or VDD (code 0 gives the highest frequency)
+   * - ibias
+     - in
+     - 50 uA reference current into the pin
+   * - vdd
+     - supply
+     - 1.2 V nominal
+   * - vss
+     - supply
+     - ground and substrate
+
+The drawn ``lna_core`` has more pins, which ``lna_top`` (``cells/lna_top.spice``) joins.
+The loops leave the core on pin pairs so that the loop benches can break them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Pins of lna_core
+     - Joined in lna_top
+   * - vg, vcas, vref, vbp, vgf, vsink
+     - bias lines from the pins of the same name on ``lna_bias``
+   * - cmc_o, cmc_i
+     - CMFB amplifier output and trim gates, joined to each other and to ``cmc`` of ``lna_bias``
+   * - fb_o_p, fb_i_p, fb_o_n, fb_i_n
+     - follower feedback capacitor and sink gate of each side, fb_o to fb_i
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V, 1.2 V nominal
+   * - Temperature
+     - -40 to 85 C
+   * - Reference current
+     - 50 uA into ``ibias``
+   * - Source
+     - 100 ohm differential, through the gate coils
+   * - Load
+     - 200 fF per side
+   * - Tuning code
+     - static, 0 V or VDD on every bit (the testbenches drive each bit through 10 kohm)
+   * - Supply power
+     - 4.48 mW at tt, so 3.7 mA from 1.2 V
+
+The results are given at four corners that span these ranges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - fast_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+
+Resonator, coils and pads
+-------------------------
+
+The IP expects a BAW resonator with the Butterworth-Van Dyke values below, joined to
+``x_p`` and ``x_n`` through one bond wire per terminal. The core has no pads of its own,
+and every figure assumes 100 fF of pad on each of ``g_p``, ``g_n``, ``x_p`` and ``x_n``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Part
+     - Value
+   * - Static capacitance C0
+     - 0.40 pF
+   * - Motional C1, L1, R1
+     - 18.0 fF, 239.8 nH, 3.65 ohm
+   * - Q at the series resonance
+     - 1000
+   * - Series resonance fs, unloaded
+     - 2422.5 MHz at 27 C
+   * - Parallel resonance fp, unloaded
+     - 2476.4 MHz at 27 C
+   * - Series resonance with the bond wires
+     - 2410.2 MHz at 27 C
+   * - Temperature drift
+     - -19 ppm/K
+   * - Bond wire, per resonator terminal
+     - 1 nH in series with 0.51 ohm
+   * - Pad, per pin
+     - 100 fF to ground
+   * - Gate coils, one per side
+     - 5.3 nH, Q 10 at 2.45 GHz
+   * - Degeneration coils, one per side
+     - 2.7 nH, Q 10 at 2.45 GHz
+
+The drift is the one measured on an uncompensated resonator in "Low Power Wireless
+Receiver Frontends for Sensor Network Applications" (M. Dielacher, doctoral thesis, Graz
+University of Technology, 2011), Section 5.9, and the testbenches carry it as a
+temperature coefficient on L1. The coils are modelled as an inductor in series with a
+resistor that gives Q 10 at 2.45 GHz.
+
+Note that the resonator's series resonance sits 3 MHz higher than in the first plan
+(L1 239.8 nH in place of 240.4 nH). The drawn core carries 63 fF of wiring on each load
+node against the 30 fF that the schematic had estimated, and that pulled the top of the
+tuning range at slow_hot down to 2450.2 MHz. The 3 MHz move brought that top to
+2453.2 MHz, so the passband follows fs about one to one. The range now holds 2450 MHz at
+least 3.2 MHz inside its top (slow_hot) and 6.8 MHz inside its bottom (fast_cold). A part
+whose fs lies more than about 3 MHz below the value above, or about 7 MHz above it, can
+therefore leave 2450 MHz out of reach at one corner. Only the nominal resonator has been
+simulated.
+
+Results
+-------
+
+The figures come from ``.ci/run`` on a clean clone on 2026-12-21, which is ``signoff run``
+on ``signoff/baw_lna.toml`` and ``signoff/lna_core.toml``. They were simulated on the
+extracted ``lna_core`` with ``lna_bias`` as its schematic, in the testbench surroundings
+listed above. Each limit is the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 10 11 11 11 13
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Unit
+   * - Voltage gain at centre, input port to output
+     - at least 15
+     - 17.6
+     - 17.7
+     - 17.9
+     - 17.1
+     - dB
+   * - Noise figure at centre
+     - at most 7.5
+     - 4.9
+     - 4.2
+     - 5.7
+     - 4.0
+     - dB
+   * - Image rejection, centre minus 21.4 MHz
+     - at least 12
+     - 21.4
+     - 23.5
+     - 20.7
+     - 22.6
+     - dB
+   * - Tuning range of the centre
+     - at least 11
+     - 17.6
+     - 18.6
+     - 18.4
+     - 16.7
+     - MHz
+   * - Lowest centre
+     - at most 2450
+     - 2438.7
+     - 2440.6
+     - 2434.8
+     - 2443.2
+     - MHz
+   * - Highest centre
+     - at least 2450
+     - 2456.3
+     - 2459.3
+     - 2453.2
+     - 2459.9
+     - MHz
+   * - S11 at centre, differential
+     - at most -8
+     - -26.9
+     - -22.5
+     - -18.0
+     - -26.0
+     - dB
+   * - Supply power
+     - at most 8
+     - 4.48
+     -
+     -
+     -
+     - mW
+   * - Least Rollett K, 0.1 to 10 GHz
+     - at least 1
+     - 62.9
+     - 100.2
+     - 54.0
+     - 75.5
+     -
+   * - CMFB phase margin
+     - at least 45
+     - 73.4
+     - 85.5
+     - 79.4
+     - 71.1
+     - deg
+   * - Follower phase margin
+     - at least 45
+     - 90.6
+     - 85.0
+     - 91.8
+     - 88.8
+     - deg
+   * - Start-up after the supply ramp
+     - at most 500
+     - 244
+     - 431
+     - 369
+     - 181
+     - ns
+   * - Gain in a whole-circuit transient
+     - at least 15
+     - 17.6
+     - 17.6
+     - 17.9
+     - 17.0
+     - dB
+   * - Gain, worst of 30 mismatch samples
+     - at least 15
+     - 17.6
+     -
+     -
+     -
+     - dB
+   * - Image rejection, worst of 30 mismatch samples
+     - at least 12
+     - 21.3
+     -
+     -
+     -
+     - dB
+
+Centre is the code whose gain peak lies nearest 2450 MHz, and the centre frequency is
+that peak. Gain is taken from the port voltage on the device side of the source's
+50 ohm resistors to the differential output, and NF comes from ``.noise``, referred to a
+100 ohm source at 290 K. Start-up is the time after the supply ramp until every bias and
+the load common mode are within 2 % of their final values. The two-tone IIP3 rows of the
+specification are open and stand in ``signoff/pending``. The README's results table also
+holds the project's own design checks (bias currents, margins and the load-node
+conductance) at the same corners.
+
+Curves
+------
+
+The curves are drawn by ``make plots``, which runs the ``tuning`` bench at the four
+corners and the ``noise_curve`` bench at tt through ``signoff sim`` on
+``bench/design.toml``, on the extracted core, and plots their data files with
+``tools/plots.py``. The runs behind the pictures below were made on 2026-12-21.
+
+.. figure:: lna_gain_by_code.png
+
+   Gain from the input port to the output against frequency for all 32 codes at tt, with
+   the centre code (8) in black and the wired series resonance near 2410 MHz. From
+   ``make plots`` (``signoff sim bench/design.toml tuning --corner
+   tt,slow_cold,slow_hot,fast_cold --samples 0 -j 2``), run on 2026-12-21.
+
+The peak falls from 18.9 dB at code 0 to 14.3 dB at code 31 at tt, because the bank's
+capacitance lowers the resonator's impedance at the pulled resonance and its switches add
+loss. Only the centre code is held to the specification's 15 dB. The codes far from the
+centre are there to bring the passband back to 2450 MHz when the corner or the resonator
+moves it.
+
+.. figure:: lna_centre_by_code.png
+
+   Peak frequency and peak gain of every code at the four corners. From the same
+   ``make plots`` run of ``tuning``, 2026-12-21.
+
+The centre is code 8 at tt, 12 at slow_cold, 4 at slow_hot and 15 at fast_cold. A step
+of the code moves the peak by 0.54 to 0.60 MHz on average, and by less towards code 31.
+
+.. figure:: lna_nf_curve.png
+
+   Noise figure against frequency at the centre code at tt, in steps of 0.5 MHz. From
+   ``make plots`` (``signoff sim bench/design.toml noise_curve --corner tt
+   --samples 0``), run on 2026-12-21.
+
+The noise figure is lowest at the gain peak (4.9 dB, as the ``noise`` bench reads) and
+stays under 5.3 dB across the 3 dB passband (2446.5 to 2454.0 MHz at tt).
+
+Layout
+------
+
+.. figure:: lna_core_layout.png
+
+   The drawn ``lna_core``, written by ``make layout-png`` from the GDS of ``make layout``.
+
+The core is 197.4 um by 212.5 um (41940 um² of drawn shapes). In the run named under
+Results, ``signoff run signoff/lna_core.toml`` passes DRC, LVS and extraction. The input
+pair and its cascodes are split into four units per side in an ABBAABBA row, each bank bit
+is one cell with its units mirrored about its switch, and the two halves and the two
+followers are mirrored. Each load node runs on one straight TopMetal2 track and carries
+63 fF of wiring. The GDS is built from ``layout/lna_core.py`` and is not kept in the
+repository.
+
+S-parameters
+------------
+
+``make touchstone`` writes the four-port S-parameters of ``lna_top`` at tt and at the
+centre code as ``build/touchstone/baw_lna_tt_codeN.s4p`` (code 8 on the present design),
+through the ``touchstone`` bench and ``signoff sim`` on ``bench/design.toml``. The file is
+generated, not kept in the repository, and its header repeats the points below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Ports
+     - 1 ``port_p``, 2 ``port_n``, 3 ``out_p``, 4 ``out_n``, 50 ohm each
+   * - Input plane
+     - the board side of the gate coils, so the coils, the input pads and the degeneration
+       coils are inside the network
+   * - Output plane
+     - the output pins, with the 200 fF mixer load on each inside the network
+   * - DC blocks
+     - 100 pF in series with every port, inside the network
+   * - Also inside
+     - the BAW resonator with its bond wires and pads, the bias from ``lna_bias`` with an
+       ideal 1.2 V supply and 50 uA reference, the code pins held at the centre code
+   * - Grid
+     - 0.1 to 10 GHz at 50 points a decade, with 2.35 to 2.55 GHz at 0.25 MHz in its place
+       (900 points)
+   * - Netlist
+     - ``lna_core`` extracted, ``lna_bias`` schematic, tt
+
+The bench reads the file back as a mixed-mode network. At tt (run on 2026-12-21) it gave
+an S11 of -26.9 dB at centre and a least Rollett K of 62.9, the figures of the results
+table. Note that the 50 ohm output ports load the followers far more than the mixer does,
+so the file's S21 is not the voltage gain of the results table. The 200 fF sits on each
+output pin, inside the port's 100 pF DC block, and must be taken out before a mixer model
+of your own is attached.
+
+Changes from the 0.13 um design
+-------------------------------
+
+The circuit follows the LNA of Chapter 7 of the thesis named above. That LNA ran from a
+2 V supply at 2 mA (Section 10.8) in 0.13 um CMOS, with an on-chip match. Here the supply
+can fall to 1.08 V, and three things had to change.
+
+Active-inductor headroom
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the thesis the PMOS active inductors (P1 and P2 in Table 7.2) carry 750 uA each, the
+whole current of the input devices M3 and M4, and M0 carries the 1.5 mA of both sides. At
+1.08 V the active inductor's source-gate drop runs from 0.45 V to 0.65 V over the corners,
+which leaves about 0.5 V for the cascode and the input device together, so there is no
+room for a tail source. The input pair is biased from a replica through its gate
+resistors instead, and the load common mode is held by a CMFB loop at VDD less the drop of
+a scaled replica of the active inductor.
+
+The active inductor itself carries only about 160 uA at gm/ID 13 (gm 1.65 to 2.0 mS, near
+the thesis's 1.7 mS at a fifth of its current). A 730 ohm resistor to VDD on each side
+carries most of the pair current and sets the loss at the peak, and a small PMOS trim
+takes the rest, held near 90 uA by a servo in ``lna_bias``. Even so the stack is tight. On
+the extracted core at slow_cold the input device keeps 0.028 V above its saturation
+voltage and the cascode 0.111 V (design notes, "Input device out of saturation at ss, bcs,
+-40 C, 1.08 V"). The load is now a large part of the noise. At tt the ``noise`` bench
+gives the active inductor 0.40 of the noise factor, the follower 0.30 and the load
+resistors 0.22, against 0.48 for the input pair.
+
+Follower loop gain
+~~~~~~~~~~~~~~~~~~
+
+The follower's feedback (thesis, Section 7.3) feeds the signal across the drain resistor
+R3 back to the current sink M1, which lowers the output impedance to
+1 / (gm7 (gm1 R3 + 1)) by its Eq. 7.4. With R3 = 1 kohm and gm1 = 4.8 mS (Tables 7.1 and
+7.2) the loop gain gm1 R3 is about 4.8.
+
+At 1.08 V the follower's drain must stay above the saturation voltages of the follower and
+the sink plus the output swing, which limits R3 to about 0.7 kohm at 0.6 mA. We use 450
+ohm, which puts the drain at 0.81 V with ss devices at 1.08 V. A 200 fF capacitor passes
+0.76 of the drain signal to the 5.6 to 7.4 mS sink, so the loop gain is about 2. The
+follower's block bench at tt (``follower_loop``, on the follower schematic with ideal
+bias, run on 2026-12-21) reads 6.4 dB of loop gain at 100 MHz and 4.2 dB at 2.45 GHz, with
+unity near 5 GHz and 87 degrees of margin. A small R3 also keeps the follower's negative
+input conductance below the resonator's loss at code 0. The least load-node conductance
+without the resonator is 0.96 mS or more on the extracted core.
+
+The follower runs at 0.5 to 0.67 mA per side over the corners, more than twice the
+thesis's 250 uA. With the smaller loop gain, Eq. 7.4 asks more of the follower's own gm
+for the same output impedance. Its body is on the substrate, since the extraction cannot
+model an isolated well. A larger active-inductor gate resistor and a small cross-coupled
+pair in the load win back the 1.3 dB that the body effect costs.
+
+Where linearity now limits
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output now limits first. The follower's output sits near 0.35 V, and the sink below it
+needs 0.19 V across it, so the output can fall only about 0.16 V before the sink leaves
+saturation. The follower's block bench (``follower_p1db``, on the follower schematic with
+ideal bias, run at the four corners and at the crossings) finds the sink leaving
+saturation at 137 to 172 mV of output per side, while the output compresses by 1 dB only
+at 274 to 369 mV. On the load side the cascode keeps 0.111 V above saturation at the slow
+corners, so a load-node swing of about 0.1 V per side reaches it there as well.
+
+At the centre gain of 17.6 dB an output of 140 mV per side corresponds to about -22 dBm
+available at the input. That is a rough estimate from the gain, not a simulation. Note
+also that the feedback follower's third-order error lies near 90 degrees from its output
+(design review, row S1), so its distortion appears as phase more than as gain loss. An
+IIP3 inferred from gain compression with the thesis's rule of 9.6 dB between P1dB and
+IIP3 (Section 7.4) would read too good for this stage.

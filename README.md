@@ -141,17 +141,19 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 
 `signoff` command, which is the project's sign-off tool. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the
 pending list. `make setup` makes a virtual environment in `build/venv` with numpy,
-scikit-rf and pytest from PyPI.
+scikit-rf and pytest from PyPI, and `make plots` adds matplotlib to it.
 
 | Command | What it does |
 |---|---|
-| `make typical` | set-up, then every bench at the typical corner through `signoff sim`, with its table in `build/signoff/baw_lna.sim.BENCH/spec/table.md` |
+| `make typical` | set-up, then every bench at the typical corner through `signoff sim`, with its table in `build/signoff/baw_lna.sim.BENCH/spec/table.md`, and last one table of every figure at tt in the form of the results table |
 | `make test` | set-up, the gm/ID tables, the measurement tests (pytest), the layout, and `signoff run` on each configuration in `signoff/` |
 | `make layout` | the drawn core, `build/gds/lna_core.gds`, from `layout/lna_core.py` |
 | `make layout-png` | the picture of the drawn core, `doc/lna_core_layout.png`, from the GDS |
 | `make gmid` | the gm/ID tables under `build/gmid/` that the sizes come from, one corner a run |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI; the record is `doc/crossings.rst` |
 | `make twotone` | a two-tone IIP3 record of the whole circuit at tt, about an hour of CPU, outside CI |
+| `make touchstone` | the four-port S-parameters at tt and the centre code, `build/touchstone/baw_lna_tt_codeN.s4p`, outside CI |
+| `make plots` | the datasheet's curves, `doc/lna_*.png`, from the tuning bench at the four corners and the NF curve at tt, outside CI |
 
 `signoff/baw_lna.toml` signs off the whole IP and `signoff/lna_core.toml` the drawn core
 alone. Block benches, the gm/ID tables, the crossings and long records run through
@@ -171,6 +173,9 @@ at one corner is run with `signoff sim signoff/baw_lna.toml BENCH --corner tt`.
 | startup | deck `bench/startup.sp` | settling of every bias and common-mode level after a supply ramp |
 | stress | command `bench/stress.py`, design runs only | largest terminal voltages of the bank switches, the followers and the sinks at the largest in-band test level |
 | tran | command `bench/tran.py` | whole-circuit transient with a tone at centre, gain from the output spectrum |
+| tuning | command `bench/tuning.py`, design runs only | gain of every code over the search band and each code's peak, as data files for the datasheet |
+| noise_curve | command `bench/noise_curve.py`, design runs only | NF from `.noise` over centre ±15 MHz at the centre code, as a data file |
+| touchstone | command `bench/touchstone.py`, design runs only | the four-port Touchstone file at the centre code, with its S11 and least K read back |
 
 The bench surroundings (BVD resonator with bond wires and pads, Q 10 coils, noiseless
 100 ohm source, 200 fF mixer load, code bits through 10 kohm, DC-blocked S-parameter
@@ -179,6 +184,7 @@ ports) are in `bench/env/`. The measurement code is the `lnameas` package with i
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet for integrators, with pins, the resonator and coils, results, curves, S-parameters and the changes from the 0.13 um design
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them
 - `doc/design_notes.rst`: design failures met while building, with cause and fix
 - `doc/crossings.rst`: the crossing corners, with their figures and the device voltages
