@@ -150,3 +150,13 @@ def test_mismatch_samples_are_counted(tmp_path):
     text = results_table.table(tmp_path / "values.csv", tmp_path / "config.toml", "run")
     assert "worst of 3 samples" in text
     assert cells(text, "gain")[3] == "17.1"
+
+
+@pytest.mark.parametrize("order", [[-12.0, 4.0, 13.5], [13.5, 4.0, -12.0]])
+def test_row_with_two_limits_keeps_the_value_nearest_either(tmp_path, order):
+    write(tmp_path, [("match", f"tt sample {index + 1}", value) for index, value in enumerate(order)])
+    config = tmp_path / "config.toml"
+    config.write_text(config.read_text() + '\n[[spec]]\nname = "match"\nfigure = "ac.match_pct"\n'
+                      'min = -15\nmax = 15\nunit = "%"\n')
+    text = results_table.table(tmp_path / "values.csv", config, "run")
+    assert cells(text, "match")[3] == "13.5"

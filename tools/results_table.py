@@ -22,6 +22,16 @@ def limit_text(row):
     return text + " (stretch)" if row.get("stretch") else text
 
 
+def margin(row, value):
+    """How far a value lies inside its row's limits, so the worst value has the least."""
+    room = []
+    if "min" in row:
+        room.append(value - row["min"])
+    if "max" in row:
+        room.append(row["max"] - value)
+    return min(room)
+
+
 def included(configuration):
     data = tomllib.loads(configuration.read_text())
     names = data.get("include", [])
@@ -107,7 +117,7 @@ def table(values_paths, configurations, run_name, corners=CORNERS):
                     continue
                 numbers = [value for value, _, _ in found]
                 netlists.update(netlist for _, netlist, _ in found)
-                worst = min(numbers) if "min" in row else max(numbers)
+                worst = min(numbers, key=lambda value: margin(row, value))
                 cells.append(f"{worst:.1f}" if abs(worst) >= 1000 else f"{worst:.4g}")
             if not any(cells):
                 # a row whose bench exists but was left out of these runs
