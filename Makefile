@@ -34,11 +34,14 @@ $(MODEL): model/lna_baw.va
 gmid: setup model
 	signoff sim $(DESIGN) gmid --corner $(SIGNOFF_CORNERS) --samples 0
 
-# the benches at the typical corner, with the results table
+# the benches at the typical corner, then one table of all their figures
 typical: setup model
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/baw_lna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
+	python3 tools/results_table.py --print --corners tt --config signoff/baw_lna.toml \
+	  --values $(BENCHES:%=build/signoff/baw_lna.sim.%/spec/values.csv) \
+	  --run "signoff sim on signoff/baw_lna.toml, one bench at a time at tt with --samples 0, $$(date +%F)"
 
 test: gmid pytest signoff
 
@@ -71,3 +74,24 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png
+
+# datasheet: the Touchstone file and the plots, outside CI
+.PHONY: touchstone plots
+DATASHEET_RUNS := build/signoff/design.sim
+
+touchstone: setup layout
+	signoff sim $(DESIGN) touchstone --corner tt --samples 0
+	rm -rf build/touchstone && mkdir -p build/touchstone
+	cp $(DATASHEET_RUNS).touchstone/spec/touchstone/tt/*.s4p build/touchstone/
+
+$(VENV)/.plot: $(VENV)/.installed
+	$(VENV)/bin/pip install --no-cache-dir -q -e '.[plot]'
+	touch $@
+
+# two corners at a time, since each corner is one ngspice process on a shared machine
+plots: setup layout $(VENV)/.plot
+	signoff sim $(DESIGN) tuning --corner $(SIGNOFF_CORNERS) --samples 0 -j 2
+	signoff sim $(DESIGN) noise_curve --corner tt --samples 0
+	python3 tools/plots.py gain_by_code $(DATASHEET_RUNS).tuning/spec/tuning/tt doc/lna_gain_by_code.png
+	python3 tools/plots.py centre_by_code $(DATASHEET_RUNS).tuning/spec/tuning doc/lna_centre_by_code.png
+	python3 tools/plots.py nf_curve $(DATASHEET_RUNS).noise_curve/spec/noise_curve/tt doc/lna_nf_curve.png
