@@ -6,7 +6,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac noise sparam loops power startup tran
+BENCHES := ac noise sparam loops power startup tran model
 DESIGN := bench/design.toml
 SIGNOFF_CORNERS := tt,slow_cold,slow_hot,fast_cold
 CROSSINGS := fast_hot_low,sf,fs,slow_bcs,fast_wcs
@@ -79,7 +79,7 @@ layout-png: layout
 .PHONY: touchstone plots
 DATASHEET_RUNS := build/signoff/design.sim
 
-touchstone: setup layout
+touchstone: setup model layout
 	signoff sim $(DESIGN) touchstone --corner tt --samples 0
 	rm -rf build/touchstone && mkdir -p build/touchstone
 	cp $(DATASHEET_RUNS).touchstone/spec/touchstone/tt/*.s4p build/touchstone/
@@ -89,9 +89,12 @@ $(VENV)/.plot: $(VENV)/.installed
 	touch $@
 
 # two corners at a time, since each corner is one ngspice process on a shared machine
-plots: setup layout $(VENV)/.plot
+plots: setup model layout $(VENV)/.plot
 	signoff sim $(DESIGN) tuning --corner $(SIGNOFF_CORNERS) --samples 0 -j 2
 	signoff sim $(DESIGN) noise_curve --corner tt --samples 0
 	python3 tools/plots.py gain_by_code $(DATASHEET_RUNS).tuning/spec/tuning/tt doc/lna_gain_by_code.png
 	python3 tools/plots.py centre_by_code $(DATASHEET_RUNS).tuning/spec/tuning doc/lna_centre_by_code.png
 	python3 tools/plots.py nf_curve $(DATASHEET_RUNS).noise_curve/spec/noise_curve/tt doc/lna_nf_curve.png
+	signoff sim $(DESIGN) model --corner tt --samples 0
+	python3 tools/model_sweep.py $(DATASHEET_RUNS).model/spec/model/tt build/model_sweep
+	python3 tools/plots.py model_linearity build/model_sweep doc/lna_model_linearity.png

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """model bench: the Verilog-A model's parameters from transistor runs at this corner, then its IIP3, gain and NF."""
+import sys
+
 import numpy as np
 
 import lna_model
@@ -179,10 +181,14 @@ def main():
     figure("nf_db", nf_db)
     figure("cubic_iip3_dbm", squeeze.cubic_iip3_dbm)
     figure("real_cubic_iip3_dbm", squeeze.real_cubic_iip3_dbm)
-    figure("p1db_dbm", squeeze.p1db_dbm)
-    figure("follower_p1db_dbm", squeeze.follower_p1db_dbm)
-    figure("follower_triode_dbm", squeeze.follower_triode_dbm)
-    figure("sink_triode_dbm", squeeze.sink_triode_dbm)
+
+    # compression and saturation points for the record; one that the sweep did not reach is named, not printed
+    for name in ("p1db_dbm", "follower_p1db_dbm", "follower_triode_dbm", "sink_triode_dbm"):
+        value = getattr(squeeze, name)
+        if np.isfinite(value):
+            figure(name, value)
+    for name, reason in squeeze.unresolved.items():
+        print(f"model: {name} not reached in the compression sweep: {reason}", file=sys.stderr)
     return 0
 
 

@@ -294,6 +294,18 @@ loops). Because the cascode gate now follows ``ntf`` it settles later at power-u
 against 153 ns at slow_cold), and although ``cmc`` still sets the start-up time, that went
 from 423 to 431 ns at slow_cold and from 227 to 244 ns at tt (startup).
 
+Noise in the model's input branches
+-----------------------------------
+
+The model's first noise sources were ``white_noise`` terms written straight into both
+series input branches. Compiled by OpenVAF and run in ngspice 45, one load node then lost
+its capacitance in AC (``x_n`` read 0.306 - 14.70j V where -1.890 - 0.224j V was
+expected), and the differential gain was off by up to 16 dB. Noise on one side only, or a
+linear transconductor, gave the right answer. Each side's noise is now a current into an
+internal 1 ohm node, and that node's voltage is added in the series branch, which gives
+the same density. The closed-form test in ``tests/test_model.py`` fails by 16 dB on the
+old form.
+
 Known limits
 ------------
 These were found while designing and are not fixed yet.

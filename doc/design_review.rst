@@ -34,9 +34,10 @@ schematic of the first transistor cut, except in R1, R3 and R7, whose figures ar
      - Follower at 0.6 to 0.8 mA with a 450 ohm drain resistor and its body on its source
        in an isolated well. Its block bench reads an output 1 dB compression of 274 to
        369 mV peak per side, and the sink leaves saturation first, at 142 to 168 mV.
-     - ``bench/blocks/follower_p1db.sp`` at four corners (run once, outside CI); the
-       compression bench and the crossings run are not built yet and are listed in
-       ``signoff/pending``
+     - ``bench/blocks/follower_p1db.sp`` at four corners and the crossings (outside CI);
+       the compression bench on the extracted core, which the model bench runs at every
+       corner and which prints the follower's own 1 dB point and the levels at which the
+       follower and the sink leave saturation
    * - R3
      - The follower's negative input conductance could beat the resonator's loss at code 0
        and make the stage oscillate near 2.46 GHz.
@@ -50,10 +51,13 @@ schematic of the first transistor cut, except in R1, R3 and R7, whose figures ar
      - The bond wires pull the series resonance to 2407 MHz, so the image lands on the
        skirt, and a model without the wires misses centre gain by up to 1 dB.
      - serious
-     - The bench module has the wires and pads. The notch sits at 2407.2 MHz at tt
-       (2404.5 at slow_hot, 2410.2 at the cold corners).
-     - ac bench prints ``notch_mhz``; ``tests/test_bvd.py`` holds the notch at 2407.2 MHz;
-       the model and its agreement row are not built yet
+     - The bench module has the wires and pads, and so has the model's load node. With the
+       resonator moved 3 MHz up for the drawn core, the notch sits at 2410.25 MHz at tt
+       (2407.5 at slow_hot, 2413.25 at the cold corners, ac on the extracted core).
+     - ac bench prints ``notch_mhz``; ``tests/test_bvd.py`` holds the notch at 2410.2 MHz;
+       ``tests/test_model.py`` holds the model's wired resonator to the bench's network at
+       27 C and 85 C; the model bench's ``gain_error_db`` under the ``model_agreement``
+       row at every corner
    * - R5
      - A resistor's ``temp=`` does not set its noise temperature, so a 290 K source made
        that way misreads NF.
@@ -95,29 +99,32 @@ schematic of the first transistor cut, except in R1, R3 and R7, whose figures ar
        fitted to gain compression is about 20 times too small and the model's IIP3 can
        read up to 13 dB too good.
      - serious
-     - Not built yet. The rule (record the fundamental's amplitude and phase, size the
-       cubic from the complex change) stands in the ``model_bench`` item of the pending
-       list, with the extracted two-tone record.
-     - none yet; ``make twotone`` records a transistor two-tone IIP3 at tt for comparison
-       (-4.1 dBm on the schematic, run on 2026-12-20)
+     - The compression bench records the output fundamental's amplitude and phase at each
+       level and sizes the model's cubic from the magnitude of the complex change of gain.
+       On the extracted core the change stands 141 to 148 degrees from the fundamental,
+       so the gain-only fit reads about 1 dB too good here, not 13 dB.
+     - ``tests/test_compression.py`` (a cubic at 90 degrees, where the gain-only fit reads
+       several dB too good) and ``tests/test_modelfit.py``; the model bench at every
+       corner; the extracted two-tone record of ``make twotone`` beside the model
    * - S2
      - A follower linear to 70 mV per side gives an IIP3 near -20 dBm, and -23 dBm at
        slow_cold.
      - serious
      - The built follower holds 274 to 369 mV per side at 1 dB compression, about four
-       times the plan's swing, at 0.6 mA. The whole transistor circuit reads an IIP3 of
-       -4.1 dBm at tt with tones 400 kHz apart at -35 dBm, with the third-order products
-       62 dB below the tones.
-     - ``bench/blocks/follower_p1db.sp`` at four corners; ``make twotone`` at tt (run once on
-       2026-12-20, outside CI; slow_cold was not run); the model's IIP3 row is open until
-       the model is built
+       times the plan's swing, at 0.6 mA. The extracted core reads a two-tone IIP3 of
+       -1.6 dBm at tt (tones 400 kHz apart at -35 and -29 dBm, slope 3.1), and the model
+       reads -3.0 dBm there.
+     - ``bench/blocks/follower_p1db.sp`` at four corners; the model bench's ``iip3_dbm`` at
+       every corner under the ``iip3`` row; ``make twotone`` at tt on the extracted core
+       (run on 2026-12-21, outside CI; slow_cold was not run)
    * - S3
      - The planned Verilog-A model has no noise, so ``.noise`` on it reads an NF near 0 dB.
      - moderate
-     - Not built yet. The rule (an input-referred white noise source from the noise bench
-       at the same corner, its NF printed beside the transistors') stands in the
-       ``verilog_a_model`` item of the pending list.
-     - none yet
+     - The model carries one white noise voltage per side in series with its input
+       network, sized from the ``noise`` bench's NF at the same corner, so its NF at centre
+       equals the transistors' by construction.
+     - ``tests/test_model.py`` (NF against the closed form); the model bench prints
+       ``nf_model_db`` beside ``nf_db`` at every corner
 
 Review of the first transistor cut
 ----------------------------------

@@ -103,6 +103,26 @@ def nf_curve(run, png):
     save(figure, png)
 
 
+def model_linearity(run, png):
+    """The model's output tone and third-order product against input level, from tools/model_sweep.py."""
+    columns = read_columns(pathlib.Path(run) / "model_sweep.csv")
+    level, tone, product = columns["level_dbm"], columns["fundamental_dbv"], columns["im3_dbv"]
+    # slope-1 and slope-3 lines through the lowest level meet at the intercept
+    intercept = level[0] + (tone[0] - product[0]) / 2
+    reach = np.array([level[0], intercept + 5])
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(level, tone, marker="o", markersize=3, color="tab:blue", label="tone")
+    axes.plot(level, product, marker="o", markersize=3, color="tab:red", label="third-order product")
+    axes.plot(reach, tone[0] + (reach - level[0]), color="tab:blue", linestyle=":", linewidth=0.8)
+    axes.plot(reach, product[0] + 3 * (reach - level[0]), color="tab:red", linestyle=":", linewidth=0.8)
+    axes.axvline(intercept, color="grey", linestyle="--", linewidth=0.8, label=f"IIP3 {intercept:.1f} dBm")
+    axes.set_xlabel("available power per tone (dBm)")
+    axes.set_ylabel("differential output, peak (dBV)")
+    axes.legend(loc="lower right", fontsize="small")
+    axes.grid(alpha=0.3)
+    save(figure, png)
+
+
 def save(figure, png):
     figure.tight_layout()
     png = pathlib.Path(png)
@@ -120,6 +140,7 @@ PLOTS = {
     "gain_by_code": gain_by_code,
     "centre_by_code": centre_by_code,
     "nf_curve": nf_curve,
+    "model_linearity": model_linearity,
 }
 
 

@@ -10,8 +10,9 @@ mixer input (200 fF per side), and off-chip coils of Q 10 match the input to a 1
 differential source.
 
 The core (input stage, load, bank and followers) is drawn and signed off extracted, and the
-bias cell stays a schematic. The Verilog-A model is not built yet, so the rows that judge
-the model are open (see `signoff/pending`).
+bias cell stays a schematic. A Verilog-A model of the whole LNA with its resonator
+(`model/lna_baw.va`) is fitted from transistor runs at each corner, and the specification's
+IIP3 rows are judged on it.
 
 ## Block diagram
 
@@ -129,11 +130,10 @@ Figures of `.ci/run` (`signoff run` on signoff/baw_lna.toml and signoff/lna_core
 
 The rows of `signoff/baw_lna.toml` are simulated on the extracted lna_core with lna_bias as
 its schematic; signoff names that mixed netlist "schematic" in its tables, and the
-netlist column above repeats its word. The IIP3 row is judged on the Verilog-A model,
-which is not built yet. For the record, a two-tone transient of the first transistor cut
-on the schematic at tt (`make twotone`, run once on 2026-12-20, tones 400 kHz apart at
--35 dBm available each) read an IIP3 of -4.1 dBm. It has not been run on the present
-circuit or the extracted core.
+netlist column above repeats its word. The IIP3 rows are judged on the Verilog-A model
+(the `model` bench). Beside it, a two-tone transient of the extracted core at tt
+(`make twotone`, run on 2026-12-21 outside CI, tones 400 kHz apart around centre) read
+IIP3_TWOTONE_TEXT
 
 ## Running it
 
@@ -147,13 +147,14 @@ scikit-rf and pytest from PyPI, and `make plots` adds matplotlib to it.
 |---|---|
 | `make typical` | set-up, then every bench at the typical corner through `signoff sim`, with its table in `build/signoff/baw_lna.sim.BENCH/spec/table.md`, and last one table of every figure at tt in the form of the results table |
 | `make test` | set-up, the gm/ID tables, the measurement tests (pytest), the layout, and `signoff run` on each configuration in `signoff/` |
+| `make model` | the Verilog-A model compiled by OpenVAF, `build/model/lna_baw.osdi`, which every simulation loads |
 | `make layout` | the drawn core, `build/gds/lna_core.gds`, from `layout/lna_core.py` |
 | `make layout-png` | the picture of the drawn core, `doc/lna_core_layout.png`, from the GDS |
 | `make gmid` | the gm/ID tables under `build/gmid/` that the sizes come from, one corner a run |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI; the record is `doc/crossings.rst` |
-| `make twotone` | a two-tone IIP3 record of the whole circuit at tt, about an hour of CPU, outside CI |
+| `make twotone` | the two-tone IIP3 record of the extracted core at tt, at two levels 6 dB apart with the slope of the products, about four hours of CPU, outside CI |
 | `make touchstone` | the four-port S-parameters at tt and the centre code, `build/touchstone/baw_lna_tt_codeN.s4p`, outside CI |
-| `make plots` | the datasheet's curves, `doc/lna_*.png`, from the tuning bench at the four corners and the NF curve at tt, outside CI |
+| `make plots` | the datasheet's curves, `doc/lna_*.png`, from the tuning bench at the four corners, the NF curve and the model bench at tt, outside CI |
 
 `signoff/baw_lna.toml` signs off the whole IP and `signoff/lna_core.toml` the drawn core
 alone. Block benches, the gm/ID tables, the crossings and long records run through
@@ -173,6 +174,9 @@ at one corner is run with `signoff sim signoff/baw_lna.toml BENCH --corner tt`.
 | startup | deck `bench/startup.sp` | settling of every bias and common-mode level after a supply ramp |
 | stress | command `bench/stress.py`, design runs only | largest terminal voltages of the bank switches, the followers and the sinks at the largest in-band test level |
 | tran | command `bench/tran.py` | whole-circuit transient with a tone at centre, gain from the output spectrum |
+| model | command `bench/model.py` | the model's parameters from the core without its resonator, the follower and bank blocks, the noise bench and the compression bench at the same corner; then the model's two-tone IIP3 at two levels with the slope, its centre gain against the core's (`gain_error_db`) and its NF beside the transistors' |
+| compression | command `bench/compression.py`, design runs only (the model bench runs it at every corner) | one tone at centre stepped through the level with the resonator replaced by its centre impedance; cubic from the complex change of gain, the gain-only cubic beside it, P1dB, the follower's own P1dB and the levels at which the follower and the sink leave saturation |
+| twotone | command `bench/twotone.py`, design runs only | two-tone IIP3 of the transistor circuit at two levels 6 dB apart, with the slope of the products |
 | tuning | command `bench/tuning.py`, design runs only | gain of every code over the search band and each code's peak, as data files for the datasheet |
 | noise_curve | command `bench/noise_curve.py`, design runs only | NF from `.noise` over centre ±15 MHz at the centre code, as a data file |
 | touchstone | command `bench/touchstone.py`, design runs only | the four-port Touchstone file at the centre code, with its S11 and least K read back |
