@@ -310,10 +310,138 @@ Centre is the code whose gain peak lies nearest 2450 MHz, and the centre frequen
 that peak. Gain is taken from the port voltage on the device side of the source's
 50 ohm resistors to the differential output, and NF comes from ``.noise``, referred to a
 100 ohm source at 290 K. Start-up is the time after the supply ramp until every bias and
-the load common mode are within 2 % of their final values. The two-tone IIP3 rows of the
-specification are open and stand in ``signoff/pending``. The README's results table also
+the load common mode are within 2 % of their final values. The two-tone IIP3 rows are
+judged on the behavioural model and are given in the next section. The README's results table also
 holds the project's own design checks (bias currents, margins and the load-node
 conductance) at the same corners.
+
+Linearity and the behavioural model
+-----------------------------------
+
+The specification judges IIP3 on a Verilog-A model, ``model/lna_baw.va``, which ``make
+model`` compiles with OpenVAF. It is a model of the whole LNA with the parts that it
+expects, per side: the input network as a series R, L and C seen from the port plane, an
+input-referred white noise voltage, a transconductor with a cubic term, the load node as R,
+L and C with the follower's input admittance and the bank capacitance at the code beside
+it, the pad, the bond wire, the resonator between the two sides (with the drift of L1),
+and the follower gain. The ``model`` bench fits it at each corner from transistor runs of
+the same corner:
+
+- the input network and the transconductance from the core with its resonator left out
+  and its load nodes shorted to each other,
+- the load node from the same core driven by a current at the load nodes, less the
+  follower's input admittance and the bank capacitance from their own block runs,
+- the noise voltage from the ``noise`` bench's NF, so the model's NF at centre equals the
+  transistors',
+- the cubic from a compression run of the extracted core with the resonator replaced by
+  its impedance at centre, sized from the complex change of the output tone (amplitude and
+  phase), because the follower's error stands far from in phase with its output.
+
+The model then runs a two-tone transient with tones 400 kHz apart around centre at -35 and
+-29 dBm of available power a tone. The ``iip3`` rows read the lower level. The figures
+below are from ``signoff sim signoff/baw_lna.toml model`` at each corner on 2026-12-21, on
+the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 11 11 11 11 10
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Unit
+   * - IIP3 of the model, -35 dBm a tone
+     - at least -20
+     - -1.87
+     - -5.45
+     - -5.36
+     - -0.50
+     - dBm
+   * - IIP3 of the model, -29 dBm a tone
+     -
+     - -1.88
+     - -5.48
+     - -5.40
+     - -0.49
+     - dBm
+   * - Slope of the third-order products
+     -
+     - 3.00
+     - 2.99
+     - 3.00
+     - 2.99
+     - dB/dB
+   * - Model against core, centre gain
+     - at most 1
+     - 0.12
+     - 0.12
+     - 0.03
+     - 0.22
+     - dB
+   * - NF of the model and of the transistors
+     -
+     - 4.92
+     - 4.20
+     - 5.75
+     - 3.98
+     - dB
+   * - IIP3 of the cubic, complex fit
+     -
+     - -1.89
+     - -5.43
+     - -5.35
+     - -0.48
+     - dBm
+   * - IIP3 of the cubic, gain-only fit
+     -
+     - -0.93
+     - -3.75
+     - -3.89
+     - 0.62
+     - dBm
+   * - Input 1 dB compression, one tone
+     -
+     - -14.0
+     - -15.9
+     - -15.9
+     - -13.5
+     - dBm
+   * - Input level of the follower's own 1 dB compression
+     -
+     - -9.0
+     - -10.3
+     - -11.3
+     - -6.2
+     - dBm
+   * - Input level at which the follower leaves saturation
+     -
+     - -14.1
+     - -15.3
+     - -17.6
+     - -8.5
+     - dBm
+   * - Input level at which the sink leaves saturation
+     -
+     - -19.8
+     - -20.9
+     - -20.9
+     - -19.2
+     - dBm
+
+The transistor circuit itself was run once at tt (``make twotone``, the extracted core, on
+2026-12-21, outside CI), with the same tones and levels. It read an IIP3 of -1.59 dBm at
+-35 dBm a tone and -1.92 dBm at -29 dBm, with the products rising 3.11 dB per dB, against
+-1.87 and -1.88 dBm on the model. The other corners have no transistor two-tone run.
+
+The model holds at the code and corner at which it was fitted, and its cubic holds below
+the 1 dB compression point. It is not a model of the bias, the start-up or the tuning.
+Each model bench run leaves its fitted parameters in ``model_parameters.txt`` in its run
+folder, ready for a ``.model`` card of ``lna_baw``. The model's ports are ``in_p`` and
+``in_n`` at the port plane (the board side of the gate coils, behind a 2 x 50 ohm source)
+and ``out_p`` and ``out_n``, which it drives as ideal sources.
 
 Curves
 ------
@@ -352,6 +480,13 @@ of the code moves the peak by 0.54 to 0.60 MHz on average, and by less towards c
 
 The noise figure is lowest at the gain peak (4.9 dB, as the ``noise`` bench reads) and
 stays under 5.3 dB across the 3 dB passband (2446.5 to 2454.0 MHz at tt).
+
+.. figure:: lna_model_linearity.png
+
+   Output tone and third-order product of the fitted model against the available power
+   per tone at tt, with slope-1 and slope-3 lines from the lowest level. Made by ``make
+   plots`` (``tools/model_sweep.py`` on the parameters of a ``signoff sim
+   signoff/baw_lna.toml model --corner tt`` run at 27 C), run on 2026-12-21.
 
 Layout
 ------
@@ -470,9 +605,14 @@ saturation at 137 to 172 mV of output per side, while the output compresses by 1
 at 274 to 369 mV. On the load side the cascode keeps 0.111 V above saturation at the slow
 corners, so a load-node swing of about 0.1 V per side reaches it there as well.
 
-At the centre gain of 17.6 dB an output of 140 mV per side corresponds to about -22 dBm
-available at the input. That is a rough estimate from the gain, not a simulation. Note
-also that the feedback follower's third-order error lies near 90 degrees from its output
-(design review, row S1), so its distortion appears as phase more than as gain loss. An
-IIP3 inferred from gain compression with the thesis's rule of 9.6 dB between P1dB and
-IIP3 (Section 7.4) would read too good for this stage.
+The compression bench on the extracted core (table above) finds the sink leaving
+saturation first, at -19.2 to -20.9 dBm available at the input over the corners, then the
+follower at -8.5 to -17.6 dBm. The whole circuit compresses by 1 dB at -13.5 to
+-15.9 dBm, and its two-tone IIP3 is -0.5 to -5.5 dBm on the model.
+
+The review of the plan expected the follower's third-order error near 90 degrees from its
+output (design review, row S1), so that a cubic fitted to gain loss alone would read the
+IIP3 far too good. On the extracted core the gain-only fit reads 1.0 to 1.7 dB better than
+the complex one, and the model takes the complex one. The thesis's rule of 9.6 dB between
+P1dB and IIP3 (Section 7.4) would put the IIP3 at -3.9 to -6.3 dBm, 0.8 to 3.4 dB below
+the model's.

@@ -306,6 +306,16 @@ internal 1 ohm node, and that node's voltage is added in the series branch, whic
 the same density. The closed-form test in ``tests/test_model.py`` fails by 16 dB on the
 old form.
 
+Compression sweep of a starved follower
+---------------------------------------
+
+With the planted sink fault the followers run near 90 uA, and the circuit's gain had moved
+by more than 6 % at -33 dBm, the second level of the sweep. No two levels were weakly
+nonlinear, so the compression fit stopped and the model bench printed nothing. When the
+lowest levels are not weakly nonlinear the compression bench now adds three levels 5, 10
+and 15 dB below its sweep, once. The faulted circuit then reads a model IIP3 of -20.6 dBm
+at tt (and 13.6 dB of gain in ac), where the intact one reads -1.9 dBm.
+
 Known limits
 ------------
 These were found while designing and are not fixed yet.

@@ -101,8 +101,8 @@ schematic of the first transistor cut, except in R1, R3 and R7, whose figures ar
      - serious
      - The compression bench records the output fundamental's amplitude and phase at each
        level and sizes the model's cubic from the magnitude of the complex change of gain.
-       On the extracted core the change stands 141 to 148 degrees from the fundamental,
-       so the gain-only fit reads about 1 dB too good here, not 13 dB.
+       On the extracted core the gain-only fit reads 1.0 to 1.7 dB better than the complex
+       one at the four corners, not 13 dB.
      - ``tests/test_compression.py`` (a cubic at 90 degrees, where the gain-only fit reads
        several dB too good) and ``tests/test_modelfit.py``; the model bench at every
        corner; the extracted two-tone record of ``make twotone`` beside the model
@@ -113,7 +113,7 @@ schematic of the first transistor cut, except in R1, R3 and R7, whose figures ar
      - The built follower holds 274 to 369 mV per side at 1 dB compression, about four
        times the plan's swing, at 0.6 mA. The extracted core reads a two-tone IIP3 of
        -1.6 dBm at tt (tones 400 kHz apart at -35 and -29 dBm, slope 3.1), and the model
-       reads -3.0 dBm there.
+       reads -1.9 dBm there and -0.5 to -5.5 dBm over the four corners.
      - ``bench/blocks/follower_p1db.sp`` at four corners; the model bench's ``iip3_dbm`` at
        every corner under the ``iip3`` row; ``make twotone`` at tt on the extracted core
        (run on 2026-12-21, outside CI; slow_cold was not run)

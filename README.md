@@ -133,7 +133,9 @@ its schematic; signoff names that mixed netlist "schematic" in its tables, and t
 netlist column above repeats its word. The IIP3 rows are judged on the Verilog-A model
 (the `model` bench). Beside it, a two-tone transient of the extracted core at tt
 (`make twotone`, run on 2026-12-21 outside CI, tones 400 kHz apart around centre) read
-IIP3_TWOTONE_TEXT
+an IIP3 of -1.59 dBm at -35 dBm a tone and -1.92 dBm at -29 dBm, with the products
+rising 3.11 dB per dB. The model bench read -1.87 and -1.88 dBm at the same levels at tt
+(`signoff sim signoff/baw_lna.toml model --corner tt`, 2026-12-21).
 
 ## Running it
 
