@@ -7,11 +7,11 @@ from .linearity import available_power_dbm
 
 # Weakly nonlinear levels: the lowest level, then each level above it while its complex gain
 # stays within WEAK_LIMIT of the lowest level's (0.01 is 0.09 dB if it were all magnitude).
-# The limit is tight because on the extracted core at tt the change over A^2 grows by half
-# between a change of 0.001 and one of 0.03, so a wider range would size c partly from the
-# fifth-order term. At least two levels must move by more than NUMERICAL_FLOOR (0.004 dB),
-# or c would be sized from the transient's own error. Two settings of step and settling
-# differ by about 2e-5 at -33 dBm.
+# The limit is tight because on the extracted core at tt the change over A^2 stays within
+# 7 % up to a change of 0.01 but has grown by a third at 0.03, so a wider range would size c
+# partly from the fifth-order term. At least two levels must move by more than
+# NUMERICAL_FLOOR (0.004 dB), or c would be sized from the transient's own error. Two
+# settings of step and settling differ by about 2e-5 at -33 dBm.
 WEAK_LIMIT = 0.01
 NUMERICAL_FLOOR = 5e-4
 SOURCE_OHMS = 100.0
