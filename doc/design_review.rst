@@ -101,8 +101,9 @@ schematic of the first transistor cut, except in R1, R3 and R7, whose figures ar
      - serious
      - The compression bench records the output fundamental's amplitude and phase at each
        level and sizes the model's cubic from the magnitude of the complex change of gain.
-       On the extracted core the gain-only fit reads 1.0 to 1.7 dB better than the complex
-       one at the four corners, not 13 dB.
+       On the extracted core the change stands 133 to 143 degrees from the fundamental
+       (``compression`` at the four corners, 2026-12-21), and the gain-only fit reads 1.0
+       to 1.7 dB better than the complex one, not 13 dB.
      - ``tests/test_compression.py`` (a cubic at 90 degrees, where the gain-only fit reads
        several dB too good) and ``tests/test_modelfit.py``; the model bench at every
        corner; the extracted two-tone record of ``make twotone`` beside the model
