@@ -314,7 +314,9 @@ by more than 6 % at -33 dBm, the second level of the sweep. No two levels were w
 nonlinear, so the compression fit stopped and the model bench printed nothing. When the
 lowest levels are not weakly nonlinear the compression bench now adds three levels 5, 10
 and 15 dB below its sweep, once. The faulted circuit then reads a model IIP3 of -20.6 dBm
-at tt (and 13.6 dB of gain in ac), where the intact one reads -1.9 dBm.
+at tt (and 13.6 dB of gain in ac), where the intact one reads -1.9 dBm. In the clean-clone
+CI run of 2026-12-21 the fault read -19.4 to -22.6 dBm over the four corners, below the
+-20 dBm of the ``iip3`` row at three of them, and signoff counted it caught.
 
 Known limits
 ------------

@@ -102,8 +102,8 @@ Figures of `.ci/run` (`signoff run` on signoff/baw_lna.toml and signoff/lna_core
 | tuning_low | ≤ 2450 | MHz | 2438.7 | 2440.6 | 2434.8 | 2443.2 | schematic |
 | tuning_high | ≥ 2450 | MHz | 2456.3 | 2459.3 | 2453.2 | 2459.9 | schematic |
 | s11 | ≤ -8 | dB | -26.91 | -22.53 | -17.96 | -26.05 | schematic |
-| iip3 | ≥ -20 | dBm | not built |  |  |  |  |
-| iip3_stretch | ≥ -15 (stretch) | dBm | not built |  |  |  |  |
+| iip3 | ≥ -20 | dBm | -1.867 | -5.454 | -5.363 | -0.4952 | schematic |
+| iip3_stretch | ≥ -15 (stretch) | dBm | -1.867 | -5.454 | -5.363 | -0.4952 | schematic |
 | noise_figure_stretch | ≤ 6 (stretch) | dB | 4.918 | 4.202 | 5.749 | 3.979 | schematic |
 | supply_power | ≤ 8 | mW | 4.475 |  |  |  | schematic |
 | rollett_k | ≥ 1 |  | 62.9 | 100.2 | 53.95 | 75.47 | schematic |
@@ -114,7 +114,7 @@ Figures of `.ci/run` (`signoff run` on signoff/baw_lna.toml and signoff/lna_core
 | function | ≥ 15 | dB | 17.59 | 17.62 | 17.89 | 17.02 | schematic |
 | gain_mismatch | ≥ 15 | dB | 17.56 |  |  |  | schematic |
 | rejection_mismatch | ≥ 12 | dB | 21.26 |  |  |  | schematic |
-| model_agreement | ≤ 1 | dB | not built |  |  |  |  |
+| model_agreement | ≤ 1 | dB | 0.116 | 0.1232 | 0.03308 | 0.2215 | schematic |
 | load_conductance | ≥ 0 | mS | 1.203 | 0.9597 | 1.171 | 1.213 | schematic |
 | cmfb_headroom | ≥ 0.1 | V | 0.4427 | 0.2725 | 0.2661 | 0.6253 | schematic |
 | active_inductor_current | ≥ 100 and ≤ 250 | uA | 159.5 | 166.1 | 165.8 | 153.6 | schematic |
