@@ -484,9 +484,10 @@ stays under 5.3 dB across the 3 dB passband (2446.5 to 2454.0 MHz at tt).
 .. figure:: lna_model_linearity.png
 
    Output tone and third-order product of the fitted model against the available power
-   per tone at tt, with slope-1 and slope-3 lines from the lowest level. Made by ``make
-   plots`` (``tools/model_sweep.py`` on the parameters of a ``signoff sim
-   signoff/baw_lna.toml model --corner tt`` run at 27 C), run on 2026-12-21.
+   per tone at tt, with slope-1 and slope-3 lines from the lowest level. Made by the last
+   steps of ``make plots``, ``tools/model_sweep.py`` at 27 C on the fitted parameters of a
+   ``signoff sim signoff/baw_lna.toml model --corner tt`` run and then ``tools/plots.py``,
+   run on 2026-12-21.
 
 Layout
 ------
