@@ -24,9 +24,19 @@ unit = "dB"
 """
 
 
+CELLS = """
+[library]
+cells = ["lna_core", "lna_bias"]
+
+[[cell]]
+name = "lna_core"
+layout = "core.gds"
+"""
+
+
 def write(tmp_path, records, netlist="schematic"):
     (tmp_path / "limits.toml").write_text(LIMITS)
-    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n' + CELLS)
     lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},dB,{netlist}" for row, where, value in records]
     (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
 
@@ -65,9 +75,41 @@ def test_garbled_value_fails(tmp_path):
 
 
 def test_netlist_column_names_the_source(tmp_path):
-    write(tmp_path, [("gain", "tt", 18.0), ("noise_figure", "tt", 6.0)], netlist="extracted")
+    write(tmp_path, [("gain", "tt", 18.0), ("noise_figure", "tt", 6.0)])
     text = results_table.table(tmp_path / "values.csv", tmp_path / "config.toml", "run")
-    assert cells(text, "gain")[-1] == "extracted"
+    assert cells(text, "gain")[-1] == "extracted core, bias schematic"
+
+
+def test_netlist_words():
+    mixed = [("lna_core", True), ("lna_bias", False)]
+    assert results_table.netlist_words(mixed, "schematic") == "extracted core, bias schematic"
+    assert results_table.netlist_words(mixed, "layout") == "extracted core and bias"
+    assert results_table.netlist_words([("lna_core", False), ("lna_bias", False)], "schematic") == \
+        "core and bias schematics"
+    assert results_table.netlist_words([("lna_core", True)], "layout") == "extracted core"
+    assert results_table.netlist_words(mixed, "schematic", model=True) == \
+        "model fitted on extracted core, bias schematic"
+
+
+@pytest.mark.parametrize("word", ["extracted", "", "Schematic"])
+def test_unknown_netlist_word_fails(word):
+    with pytest.raises(ValueError):
+        results_table.netlist_words([("lna_core", True)], word)
+
+
+def test_configuration_without_cells_fails(tmp_path):
+    write(tmp_path, [("gain", "tt", 18.0)])
+    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    with pytest.raises(ValueError):
+        results_table.table(tmp_path / "values.csv", tmp_path / "config.toml", "run")
+
+
+def test_model_row_names_the_model(tmp_path):
+    write(tmp_path, [("iip3", "tt", -1.9)])
+    config = tmp_path / "config.toml"
+    config.write_text(config.read_text() + '\n[[spec]]\nname = "iip3"\nfigure = "model.iip3_dbm"\nmin = -20\n')
+    text = results_table.table(tmp_path / "values.csv", config, "run")
+    assert cells(text, "iip3")[-1] == "model fitted on extracted core, bias schematic"
 
 
 def test_second_configuration_adds_its_rows(tmp_path):
@@ -75,11 +117,12 @@ def test_second_configuration_adds_its_rows(tmp_path):
     second = tmp_path / "second"
     second.mkdir()
     (second / "limits.toml").write_text('[[spec]]\nname = "core_gain"\nfigure = "ac.gain_db"\nmin = 15\n')
-    (second / "config.toml").write_text(f'include = "{second / "limits.toml"}"\n')
-    (second / "values.csv").write_text("row,where,value,unit,netlist\ncore_gain,slow_hot,16.5,dB,extracted\n")
+    (second / "config.toml").write_text(f'include = "{second / "limits.toml"}"\n'
+                                        '[library]\ncells = ["lna_core"]\nlayout = "core.gds"\n')
+    (second / "values.csv").write_text("row,where,value,unit,netlist\ncore_gain,slow_hot,16.5,dB,layout\n")
     text = results_table.table([tmp_path / "values.csv", second / "values.csv"],
                                [tmp_path / "config.toml", second / "config.toml"], "run")
-    assert cells(text, "core_gain")[3:8] == ["", "", "16.5", "", "extracted"]
+    assert cells(text, "core_gain")[3:8] == ["", "", "16.5", "", "extracted core"]
     assert cells(text, "gain")[3] == "18"
 
 
@@ -96,8 +139,8 @@ def test_runs_of_one_configuration_make_one_table(tmp_path):
     noise = one_bench_run(tmp_path / "noise", [("noise_figure", "tt", 4.918)])
     text = results_table.table([[ac, noise]], [tmp_path / "config.toml"], "run", corners=["tt"])
     assert "| Row | Limit | Unit | tt | Netlist |" in text
-    assert cells(text, "gain") == ["gain", "≥ 15", "dB", "17.62", "schematic"]
-    assert cells(text, "noise_figure") == ["noise_figure", "≤ 7.5", "dB", "4.918", "schematic"]
+    assert cells(text, "gain") == ["gain", "≥ 15", "dB", "17.62", "extracted core, bias schematic"]
+    assert cells(text, "noise_figure") == ["noise_figure", "≤ 7.5", "dB", "4.918", "extracted core, bias schematic"]
     assert "mismatch" not in text
 
 

@@ -49,6 +49,38 @@ def benches_of(configuration):
     return {bench["name"] for part in includes + [data] for bench in part.get("bench", [])}
 
 
+def cells_of(configuration):
+    """Listed cells, each with whether the configuration gives it a layout."""
+    data, includes = included(configuration)
+    library = {}
+    for part in includes + [data]:
+        library.update(part.get("library", {}))
+    drawn = {cell["name"] for part in includes + [data] for cell in part.get("cell", []) if "layout" in cell}
+    return [(name, "layout" in library or name in drawn) for name in library.get("cells", [])]
+
+
+def netlist_words(cells, signoff_word, model=False):
+    """The netlist of a figure in the project's words, from signoff's word and the listed cells.
+
+    signoff calls a run "layout" when every listed cell is extracted and "schematic" otherwise,
+    also when extracted and schematic cells are mixed.
+    """
+    if signoff_word not in ("layout", "schematic"):
+        raise ValueError(f"unknown netlist {signoff_word!r}")
+    if not cells:
+        raise ValueError("the configuration lists no cells")
+    names = [(name.removeprefix("lna_"), signoff_word == "layout" or drawn) for name, drawn in cells]
+    extracted = [name for name, drawn in names if drawn]
+    schematic = [name for name, drawn in names if not drawn]
+    parts = []
+    if extracted:
+        parts.append("extracted " + " and ".join(extracted))
+    if schematic:
+        parts.append(" and ".join(schematic) + (" schematic" if len(schematic) == 1 else " schematics"))
+    words = ", ".join(parts)
+    return f"model fitted on {words}" if model else words
+
+
 def read_values(values_path):
     values = {}
     with open(values_path, newline="") as handle:
@@ -100,13 +132,15 @@ def table(values_paths, configurations, run_name, corners=CORNERS):
     intro = f"Figures of {run_name}"
     if samples > 1:
         intro += f"; a mismatch row shows its worst of {samples} samples"
-    intro += ", and the last column names the netlist that each figure was simulated on."
+    intro += (", and the last column names the netlist that each figure was simulated on"
+              " (a model row's figure comes from the Verilog-A model fitted on that netlist).")
     lines = [BEGIN, "", intro,
              "", "| Row | Limit | Unit | " + " | ".join(corners) + " | Netlist |",
              "|---|---|---|" + "---|" * len(corners) + "---|"]
 
     for configuration, values in runs:
         benches = benches_of(configuration)
+        listed = cells_of(configuration)
         for row in rows_of(configuration):
             cells = []
             netlists = set()
@@ -116,7 +150,8 @@ def table(values_paths, configurations, run_name, corners=CORNERS):
                     cells.append("")
                     continue
                 numbers = [value for value, _, _ in found]
-                netlists.update(netlist for _, netlist, _ in found)
+                model = row["figure"].startswith("model.")
+                netlists.update(netlist_words(listed, netlist, model) for _, netlist, _ in found)
                 worst = min(numbers, key=lambda value: margin(row, value))
                 cells.append(f"{worst:.1f}" if abs(worst) >= 1000 else f"{worst:.4g}")
             if not any(cells):

@@ -129,9 +129,9 @@ Figures of `.ci/run` (`signoff run` on signoff/baw_lna.toml and signoff/lna_core
 <!-- end of results table -->
 
 The rows of `signoff/baw_lna.toml` are simulated on the extracted lna_core with lna_bias as
-its schematic; signoff names that mixed netlist "schematic" in its tables, and the
-netlist column above repeats its word. The IIP3 rows are judged on the Verilog-A model
-(the `model` bench). Beside it, a two-tone transient of the extracted core at tt
+its schematic. signoff's own tables call that mixed netlist "schematic", so the netlist
+column above names it from the configuration's cells instead. The IIP3 rows are judged on
+the Verilog-A model (the `model` bench), fitted on the same netlist. Beside it, a two-tone transient of the extracted core at tt
 (`make twotone`, run on 2026-12-21 outside CI, tones 400 kHz apart around centre) read
 an IIP3 of -1.59 dBm at -35 dBm a tone and -1.92 dBm at -29 dBm, with the products
 rising 3.11 dB per dB. The model bench read -1.87 and -1.88 dBm at the same levels at tt
