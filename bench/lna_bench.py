@@ -67,22 +67,19 @@ def centre_search(env, folder=None):
     """
     folder = pathlib.Path(folder or env["folder"]) / "search"
     points = int(round((SEARCH_STOP_HZ - SEARCH_START_HZ) / SEARCH_STEP_HZ)) + 1
-    body = f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save out_p out_n port_p port_n
-foreach code {" ".join(str(code) for code in CODES)}
-  alterparam code = $code
-  reset
-  ac lin {points} {SEARCH_START_HZ} {SEARCH_STOP_HZ}
-  let gain = (v(out_p)-v(out_n))/(v(port_p)-v(port_n))
-  wrdata gain_{{$code}}.txt gain
-  destroy all
-end
-.endc
-"""
+
+    # The operating point of each code, not the AC points, sets the cost here. The code bits
+    # are altered in place, because a reset re-reads the whole extracted netlist, and noopiter
+    # goes straight to gmin stepping, where the direct Newton iteration always failed. Both
+    # read the same gain as alterparam with reset (1e-8 dB, every code at slow_hot).
+    steps = []
+    for code in CODES:
+        steps += [f"alter vcode{bit} dc = {env['vdd'] * ((code >> bit) & 1):.12g}" for bit in range(5)]
+        steps += [f"ac lin {points} {SEARCH_START_HZ} {SEARCH_STOP_HZ}",
+                  "let gain = (v(out_p)-v(out_n))/(v(port_p)-v(port_n))",
+                  f"wrdata gain_{code}.txt gain",
+                  "destroy all"]
+    body = ".option noopiter\n" + control("save out_p out_n port_p port_n\n" + "\n".join(steps))
     run_deck(deck(env, "LNA centre search over the 32 codes", body), folder)
     responses = {}
     for code in CODES:
