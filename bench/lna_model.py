@@ -8,10 +8,9 @@ import re
 import numpy as np
 
 from lna_bench import ROOT, BenchError, control, read_wrdata, run_deck
-from lnameas.linearity import third_order_slope
+from lnameas.linearity import TONE_SPACING_HZ, last_window_iip3, third_order_slope, tone_emf, tone_pair
 from lnameas.noise import noise_figure_db
 from lnameas.raw import read_raw_ascii
-from twotone import SPACING_HZ, intercept, tone_emf, tones
 
 SOURCE = ROOT / "model" / "lna_baw.va"
 OSDI = ROOT / "build" / "model" / "lna_baw.osdi"
@@ -147,21 +146,22 @@ alterparam tone2 = {emf:.12g}
 alterparam ftone2 = {second:.12g}
 reset
 save out_p out_n
-tran {step:.12g} {settle_s + 1 / SPACING_HZ:.12g} {settle_s:.12g} {step:.12g}
+tran {step:.12g} {settle_s + 1 / TONE_SPACING_HZ:.12g} {settle_s:.12g} {step:.12g}
 let vout = v(out_p)-v(out_n)
 wrdata twotone.txt vout
 """)
     folder = pathlib.Path(folder) / f"twotone_{-tone_dbm:g}dbm"
     run_deck(deck(parameters, f"LNA model two-tone transient, {tone_dbm:g} dBm a tone", body, header), folder,
              spiceinit=spiceinit)
-    return intercept(read_wrdata(folder / "twotone.txt"), first, second, tone_dbm, step)
+    record = read_wrdata(folder / "twotone.txt")
+    return last_window_iip3(record["time"].real, record["vout"].real, first, second, tone_dbm, step)
 
 
 def two_tone(parameters, centre_hz, folder, header=None, spiceinit=None, levels_dbm=LEVELS_DBM,
              settle_s=SETTLE_S, steps_per_period=STEPS_PER_PERIOD):
     """Two-tone IIP3 around centre_hz at two levels; returns both Intercepts and the IM3 slope."""
     model_card(parameters)
-    first, second = tones(centre_hz)
+    first, second = tone_pair(centre_hz)
     low_dbm, high_dbm = levels_dbm
 
     # the two levels are independent transients, one ngspice process each

@@ -2,40 +2,18 @@
 """Two-tone IIP3 of the transistor circuit at centre, tones 400 kHz apart, at two levels 6 dB apart."""
 import concurrent.futures
 
-import numpy as np
-
-from lna_bench import BenchError, centre_search, control, deck, environment, figure, read_wrdata, run, run_deck
+from lna_bench import centre_search, control, deck, environment, figure, read_wrdata, run, run_deck
 from lnameas.centre import find_centre
-from lnameas.linearity import available_power_dbm, spectrum, third_order_slope, two_tone_iip3
+from lnameas.linearity import TONE_SPACING_HZ, last_window_iip3, third_order_slope, tone_emf, tone_pair
 
-SPACING_HZ = 400e3
 LEVELS_DBM = (-35.0, -29.0)
 SETTLE_S = 300e-9
 STEPS_PER_PERIOD = 150
 
 
+# tools/model_sweep.py places its tones with this
 def tones(centre_hz):
-    """Tone pair on a 400 kHz grid around centre, so a 2.5 us window holds whole periods of each."""
-    middle = (np.floor(centre_hz / SPACING_HZ) + 0.5) * SPACING_HZ
-    return middle - SPACING_HZ / 2, middle + SPACING_HZ / 2
-
-
-def tone_emf(tone_dbm):
-    emf = np.sqrt(8 * 100 * 10 ** (tone_dbm / 10) * 1e-3)
-    if abs(available_power_dbm(emf) - tone_dbm) > 1e-6:
-        raise BenchError("tone EMF does not give the intended available power")
-    return emf
-
-
-def intercept(data, first, second, tone_dbm, step):
-    """IIP3 from a wrdata record holding vout over at least one 2.5 us window."""
-    window = 1 / SPACING_HZ
-    time = data["time"].real
-    # exactly one period of the tone pattern on a uniform grid, so the rectangular window leaks nothing
-    points = int(round(window / step))
-    uniform = time[-1] - window + window * np.arange(points + 1) / points
-    frequency, bins = spectrum(uniform, np.interp(uniform, time, data["vout"].real), window_name="rect")
-    return two_tone_iip3(frequency, bins, first, second, tone_dbm, window_name="rect")
+    return tone_pair(centre_hz, TONE_SPACING_HZ)
 
 
 def level_run(env, code, first, second, tone_dbm):
@@ -49,13 +27,14 @@ alterparam tone2 = {emf}
 alterparam ftone2 = {second}
 reset
 save out_p out_n
-tran {step} {SETTLE_S + 1 / SPACING_HZ} {SETTLE_S} {step}
+tran {step} {SETTLE_S + 1 / TONE_SPACING_HZ} {SETTLE_S} {step}
 let vout = v(out_p)-v(out_n)
 wrdata twotone.txt vout
 """)
     folder = env["folder"] / f"twotone_{-tone_dbm:g}dbm"
     run_deck(deck(env, f"LNA two-tone transient at centre, {tone_dbm:g} dBm a tone", body), folder)
-    return intercept(read_wrdata(folder / "twotone.txt"), first, second, tone_dbm, step)
+    record = read_wrdata(folder / "twotone.txt")
+    return last_window_iip3(record["time"].real, record["vout"].real, first, second, tone_dbm, step)
 
 
 def main():

@@ -6,6 +6,9 @@ import numpy as np
 # main-lobe half width in bins
 WINDOWS = {"rect": 0, "hann": 2, "blackmanharris": 4}
 
+# two-tone spacing of the IIP3 rows
+TONE_SPACING_HZ = 400e3
+
 
 class SpectrumError(ValueError):
     pass
@@ -75,6 +78,49 @@ def tone_amplitude(frequency, bins, tone_hz, window_name="blackmanharris"):
 def available_power_dbm(emf_amplitude, source_ohms=100.0):
     """Available power of a sine of peak EMF emf_amplitude from source_ohms."""
     return float(10 * np.log10(emf_amplitude ** 2 / (8 * source_ohms) / 1e-3))
+
+
+def tone_emf(tone_dbm, source_ohms=100.0):
+    """Peak EMF of one tone whose available power from source_ohms is tone_dbm."""
+    if not np.isfinite(tone_dbm) or not (np.isfinite(source_ohms) and source_ohms > 0):
+        raise SpectrumError("the tone level and the source resistance must be finite, the resistance positive")
+    return float(np.sqrt(8 * source_ohms * 1e-3 * 10 ** (tone_dbm / 10)))
+
+
+def tone_pair(centre_hz, spacing_hz=TONE_SPACING_HZ):
+    """Two tones spacing_hz apart on a grid of spacing_hz, the pair's middle in the grid cell of centre_hz.
+
+    Both tones are whole multiples of spacing_hz, so a window of 1/spacing_hz holds whole
+    periods of each and of their third-order products.
+    """
+    if not (np.isfinite(centre_hz) and np.isfinite(spacing_hz) and 0 < spacing_hz < centre_hz):
+        raise SpectrumError("centre and spacing must be finite, with 0 < spacing < centre")
+    middle = (np.floor(centre_hz / spacing_hz) + 0.5) * spacing_hz
+    return float(middle - spacing_hz / 2), float(middle + spacing_hz / 2)
+
+
+def last_window_iip3(time, signal, first_hz, second_hz, tone_dbm, step_s):
+    """Two-tone IIP3 from the last 1/|second_hz - first_hz| of a transient record.
+
+    That window is one period of the tone pattern. It is resampled onto a uniform grid of
+    step_s, so that the rectangular window leaks nothing.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise SpectrumError("time and signal must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) <= 0):
+        raise SpectrumError("time must increase and time and signal must be finite")
+    if not (np.isfinite(step_s) and step_s > 0) or first_hz == second_hz:
+        raise SpectrumError("the step must be positive and the tones distinct")
+    window = 1 / abs(second_hz - first_hz)
+    # ngspice's first saved point can fall up to a step after the start that it was given
+    if time[-1] - time[0] < window - step_s:
+        raise SpectrumError(f"the record spans {time[-1] - time[0]:.4g} s, shorter than one window of {window:.4g} s")
+    points = int(round(window / step_s))
+    uniform = time[-1] - window + window * np.arange(points + 1) / points
+    frequency, bins = spectrum(uniform, np.interp(uniform, time, signal), window_name="rect")
+    return two_tone_iip3(frequency, bins, first_hz, second_hz, tone_dbm, window_name="rect")
 
 
 def iip3_dbm(first, second, im3_first, im3_second, tone_dbm):

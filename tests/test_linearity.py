@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from lnameas.linearity import (Intercept, SpectrumError, available_power_dbm, iip3_dbm, spectrum,
-                               third_order_slope, tone_amplitude, two_tone_iip3)
+from lnameas.linearity import (Intercept, SpectrumError, available_power_dbm, iip3_dbm, last_window_iip3,
+                               spectrum, third_order_slope, tone_amplitude, tone_emf, tone_pair, two_tone_iip3)
 
 RATE = 1e6
 POINTS = 1 << 14
@@ -139,3 +139,91 @@ def test_slope_needs_rising_levels_and_products():
         third_order_slope((-24.0, low), (-30.0, low))
     with pytest.raises(SpectrumError, match="positive"):
         third_order_slope((-30.0, low), (-24.0, Intercept(0.0, 0.0, 0.0)))
+
+
+def test_tone_emf():
+    # -35 dBm available from 100 ohm is 0.316 uW, so the peak EMF is sqrt(8 R P)
+    assert tone_emf(-35.0) == pytest.approx(np.sqrt(8 * 100 * 10 ** -6.5), rel=1e-9)
+    assert tone_emf(-35.0) == pytest.approx(0.0159054, rel=1e-5)
+    assert available_power_dbm(tone_emf(-29.0)) == pytest.approx(-29.0, abs=1e-9)
+    assert tone_emf(0.0, source_ohms=50) == pytest.approx(np.sqrt(0.4), rel=1e-9)
+
+
+@pytest.mark.parametrize("level, ohms", [(np.nan, 100.0), (-35.0, 0.0), (-35.0, -100.0)])
+def test_tone_emf_rejects_garbled_input(level, ohms):
+    with pytest.raises(SpectrumError):
+        tone_emf(level, ohms)
+
+
+def test_tone_pair_on_the_spacing_grid():
+    first, second = tone_pair(2449.9e6)
+    assert (first, second) == (pytest.approx(2449.6e6), pytest.approx(2450.0e6))
+    first, second = tone_pair(2450.0e6, 1e6)
+    assert (first, second) == (pytest.approx(2450e6), pytest.approx(2451e6))
+    for centre in (2434.83e6, 2449.6039e6, 2459.9e6):
+        first, second = tone_pair(centre)
+        assert second - first == pytest.approx(400e3)
+        assert first <= centre < second
+        assert first / 400e3 == pytest.approx(round(first / 400e3), abs=1e-6)
+
+
+@pytest.mark.parametrize("centre, spacing", [(np.nan, 400e3), (2.45e9, 0.0), (2.45e9, -400e3), (1e5, 400e3)])
+def test_tone_pair_rejects_garbled_input(centre, spacing):
+    with pytest.raises(SpectrumError):
+        tone_pair(centre, spacing)
+
+
+def transient(tones, spacing, step, windows=1.5, seed=3):
+    """A record of the given tones on ngspice-like uneven steps, with a start-up before its last window."""
+    rng = np.random.default_rng(seed)
+    time = np.arange(int(windows / spacing / step) + 1) * step
+    time[1:-1] += rng.uniform(-0.1, 0.1, len(time) - 2) * step
+    signal = sum(amplitude * np.cos(2 * np.pi * frequency * time + phase) for frequency, amplitude, phase in tones)
+    start = time < (windows - 1) / spacing
+    signal[start] *= np.linspace(0, 1, np.count_nonzero(start))
+    return time, signal
+
+
+def test_last_window_cubic_matches_closed_form():
+    a1, a3 = 10.0, -2.0
+    amplitude = 0.05 * np.sqrt(4 / 3 * abs(a1 / a3))
+    spacing, first, second = 1e3, 100e3, 101e3
+    step = 1 / (second * 150)
+    time, x = transient([(first, amplitude, 0.0), (second, amplitude, 0.7)], spacing, step)
+    expected = available_power_dbm(2 * np.sqrt(4 / 3 * abs(a1 / a3)))
+    level = available_power_dbm(2 * amplitude)
+    for pair in ((first, second), (second, first)):
+        result = last_window_iip3(time, a1 * x + a3 * x ** 3, *pair, level, step)
+        assert result.iip3_dbm == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_last_window_takes_the_worse_side(swap):
+    spacing, first, second = 1e3, 100e3, 101e3
+    lower, upper = 2 * first - second, 2 * second - first
+    products = [(lower, 0.01, 0.3), (upper, 0.001, 1.2)]
+    if swap:
+        products = [(lower, 0.001, 0.3), (upper, 0.01, 1.2)]
+    step = 1 / (upper * 150)
+    time, signal = transient([(first, 1.0, 0.0), (second, 1.0, 0.5), *products], spacing, step)
+    # the larger product is 40 dB under its tone, so IIP3 is 20 dB over the tone level
+    result = last_window_iip3(time, signal, first, second, -10.0, step)
+    assert result.iip3_dbm == pytest.approx(10.0, abs=0.02)
+    assert max(result.first_dbm, result.second_dbm) == pytest.approx(20.0, abs=0.02)
+
+
+def test_last_window_rejects_short_or_garbled_records():
+    spacing, first, second = 1e3, 100e3, 101e3
+    step = 1 / (second * 40)
+    time, signal = transient([(first, 1.0, 0.0), (second, 1.0, 0.0)], spacing, step, windows=0.9)
+    with pytest.raises(SpectrumError, match="shorter than one window"):
+        last_window_iip3(time, signal, first, second, -10.0, step)
+    time, signal = transient([(first, 1.0, 0.0), (second, 1.0, 0.0)], spacing, step)
+    garbled = signal.copy()
+    garbled[len(garbled) // 2] = np.nan
+    with pytest.raises(SpectrumError, match="finite"):
+        last_window_iip3(time, garbled, first, second, -10.0, step)
+    with pytest.raises(SpectrumError, match="increase"):
+        last_window_iip3(time[::-1], signal, first, second, -10.0, step)
+    with pytest.raises(SpectrumError, match="one length"):
+        last_window_iip3(time, signal[:-1], first, second, -10.0, step)

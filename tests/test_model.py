@@ -12,10 +12,10 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import lna_model  # noqa: E402
 from lna_bench import BenchError  # noqa: E402
+from lnameas.linearity import tone_emf, tone_pair  # noqa: E402
 from lnameas.raw import RawError  # noqa: E402
 from lnameas.runner import run_deck  # noqa: E402
 from lnameas.wrdata import WrdataError, read_wrdata  # noqa: E402
-from twotone import tone_emf, tones  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 BAND = np.linspace(2.38e9, 2.52e9, 2801)
@@ -213,7 +213,7 @@ def test_two_tone_of_a_known_cubic(tmp_path, spiceinit, k3):
     # 60 steps a period read within 0.06 dB of the closed form here, 150 within 0.01 dB
     low, high, slope = lna_model.two_tone(parameters, 2.45e9, tmp_path, spiceinit=spiceinit,
                                           settle_s=20e-9, steps_per_period=60)
-    first, second = tones(2.45e9)
+    first, second = tone_pair(2.45e9)
     for level, result in zip(lna_model.LEVELS_DBM, (low, high)):
         assert result.iip3_dbm == pytest.approx(closed_iip3(parameters, first, second, level), abs=0.3)
     assert slope == pytest.approx(3, abs=0.1)
