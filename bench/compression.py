@@ -9,8 +9,8 @@ import numpy as np
 from lna_bench import (ROOT, BenchError, centre_search, control, deck, environment, figure, inner, nmos_copy,
                        read_wrdata, run, run_deck)
 from lnameas.centre import find_centre
-from lnameas.compression import (CompressionError, compression_point, cubic_fit, emf_amplitude, first_crossing,
-                                 fundamental, least_margin, real_cubic_fit)
+from lnameas.compression import (WEAK_LIMIT, CompressionError, compression_point, cubic_fit, emf_amplitude,
+                                 first_crossing, fundamental, least_margin, real_cubic_fit)
 from lnameas.linearity import available_power_dbm
 
 LEVELS_DBM = (-40.0, -33.0, -29.0, -26.0, -23.0, -19.0, -15.0, -11.0, -6.0, 0.0)
@@ -22,9 +22,11 @@ WORKERS = 2
 # angle of c), from -40 to -18 dBm 1.8 % larger, the compression at -9 dBm differs by
 # 0.005 dB and the device margins by 2 mV at most. G0 itself reads 0.01 dB and 1.2 degrees
 # under the reference, the trapezoidal rule's phase error at 40 steps, which every level
-# shares. The bias settles with a tail near 40 ns.
+# shares. The bias settles with a tail near 40 ns, and the cubic IIP3 falls by a further
+# 0.1 dB at 60 ns and 0.23 dB at 40 ns. At 30 steps a period G0 loses another degree and
+# the cubic IIP3 moves by 0.007 dB against 40 steps (tt, levels -40 to -23 dBm).
 SETTLE_S = 80e-9
-STEPS_PER_PERIOD = 40
+STEPS_PER_PERIOD = 30
 
 EXTRA_BELOW_DB = (5.0, 10.0, 15.0)
 
@@ -160,7 +162,7 @@ def level_run(env, code, centre_hz, network, level_dbm, folder, settle_s, period
     lets = "\n".join(lets)
     # Saving starts two steps early, so the window of whole periods opens inside the record
     # even where ngspice places no point exactly at the start time.
-    body = ".option method=trap\n" + network + copies(env) + control(f"""
+    body = ".option method=trap klu\n" + network + copies(env) + control(f"""
 alterparam code = {code}
 alterparam tone = {emf}
 alterparam ftone = {centre_hz}
@@ -182,16 +184,20 @@ wrdata level.txt vout vx vemf {" ".join(f"margin_{name}" for name in MARGINS)}
 
 
 def compression(env, code, centre_hz, folder, levels_dbm=LEVELS_DBM, settle_s=SETTLE_S, periods=PERIODS,
-                steps_per_period=STEPS_PER_PERIOD):
+                steps_per_period=STEPS_PER_PERIOD, weak_only=False):
     """Single-tone sweep at centre_hz and tuning code `code` on the circuit that env names.
 
     The resonator is replaced by its impedance at centre_hz at the corner's temperature, so
     harmonics see that equivalent network and not the resonator. c is per V^2 of the
     differential source EMF amplitude, and G0 is the gain from that EMF to the differential
-    output. G0 carries the transient's phase error (about 1.2 degrees at 40 steps a period),
+    output. G0 carries the transient's phase error (about 2 degrees at 30 steps a period),
     and ac_gain is the same gain from an AC run without it. A compression or triode point
     that the sweep does not reach reads NaN, with the reason in `unresolved`, so that the
     fit stays usable.
+
+    With weak_only the sweep climbs WORKERS levels at a time and stops at the first level
+    whose gain has left the weakly nonlinear range, which gives the cubic of the whole sweep
+    from fewer and cheaper levels.
     """
     folder = pathlib.Path(folder)
     levels = np.sort(np.asarray(levels_dbm, dtype=float))
@@ -203,17 +209,45 @@ def compression(env, code, centre_hz, folder, levels_dbm=LEVELS_DBM, settle_s=SE
         return level_run(env, code, centre_hz, network, level, folder / f"level_{level:+g}dbm", settle_s, periods,
                          steps_per_period)
 
+    def gains_of(found):
+        return [found[level][0]["vout"] / found[level][0]["vemf"] for level in sorted(found)]
+
+    def changes(found):
+        gains = gains_of(found)
+        return [abs(gain / gains[0] - 1) for gain in gains]
+
+    def strong(found):
+        return max(changes(found)) > WEAK_LIMIT
+
+    def next_likely_strong(found, level):
+        top = max(found)
+        return changes(found)[-1] * (emf_amplitude(level) / emf_amplitude(top)) ** 2 > WEAK_LIMIT
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        found = dict(zip(levels, pool.map(one, levels)))
+        found = {}
+        pending = list(levels)
+
+        # A level that the cubic alone predicts past the weak range runs by itself, since
+        # it is likely the last one needed.
+        def climb():
+            while pending and not (weak_only and found and strong(found)):
+                count = WORKERS if weak_only else len(pending)
+                if weak_only and found and next_likely_strong(found, pending[0]):
+                    count = 1
+                part = pending[:count]
+                del pending[:count]
+                found.update(zip(part, pool.map(one, part)))
+
+        climb()
 
         # A circuit that is already compressing at the lowest level gets three more levels
         # below it, once, so that the cubic is still sized from weak levels.
         try:
-            cubic_fit([emf_amplitude(level) for level in levels],
-                      [tone["vout"] / tone["vemf"] for tone, _ in found.values()])
+            cubic_fit([emf_amplitude(level) for level in sorted(found)], gains_of(found))
         except CompressionError:
             extra = levels[0] - np.array(EXTRA_BELOW_DB)
             found.update(zip(extra, pool.map(one, extra)))
+            climb()
     levels = np.array(sorted(found))
     results = [found[level] for level in levels]
 

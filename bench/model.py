@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 """model bench: the Verilog-A model's parameters from transistor runs at this corner, then its IIP3, gain and NF."""
-import sys
-
 import numpy as np
 
 import lna_model
@@ -151,7 +149,7 @@ def main():
     # parameters from the transistor runs at this corner
     network, fitted = parameters(env, centre, folder)
     nf_db, _, _ = noise.simulate(env, centre.code, frequency, folder / "noise")
-    squeeze = compression(env, centre.code, frequency, folder / "compression")
+    squeeze = compression(env, centre.code, frequency, folder / "compression", weak_only=True)
     values = lna_model.default_parameters()
     values.update(fitted)
     values["vn2"] = input_noise(nf_db)
@@ -181,14 +179,6 @@ def main():
     figure("nf_db", nf_db)
     figure("cubic_iip3_dbm", squeeze.cubic_iip3_dbm)
     figure("real_cubic_iip3_dbm", squeeze.real_cubic_iip3_dbm)
-
-    # compression and saturation points for the record; one that the sweep did not reach is named, not printed
-    for name in ("p1db_dbm", "follower_p1db_dbm", "follower_triode_dbm", "sink_triode_dbm"):
-        value = getattr(squeeze, name)
-        if np.isfinite(value):
-            figure(name, value)
-    for name, reason in squeeze.unresolved.items():
-        print(f"model: {name} not reached in the compression sweep: {reason}", file=sys.stderr)
     return 0
 
 

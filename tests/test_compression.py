@@ -302,3 +302,65 @@ def test_equivalent_matches_the_impedance(impedance):
 def test_equivalent_refuses_a_resistance_that_is_not_positive():
     with pytest.raises(bench.BenchError):
         bench.equivalent(-1.0 + 100j, 2.45e9)
+
+
+# weak-only sweep of the bench, with stand-in level runs
+
+
+def stand_in(monkeypatch, c, fifth=0.0):
+    """Replace the bench's simulations by a known circuit; returns the list of levels run."""
+    run = []
+
+    def level_run(env, code, centre_hz, network, level_dbm, folder, settle_s, periods, steps_per_period):
+        run.append(level_dbm)
+        emf = emf_amplitude(level_dbm)
+        gain = (2.0 - 3.0j) * (1 + c * emf ** 2 + fifth * emf ** 4)
+        margin = np.full(8, 0.3 - emf)
+        tones = {"vout": gain * emf, "vemf": complex(emf), "vx": 0.5 * gain * emf}
+        return tones, {name: margin for name in bench.MARGINS}
+
+    monkeypatch.setattr(bench, "level_run", level_run)
+    monkeypatch.setattr(bench, "resonator_impedance", lambda env, frequency_hz, folder: 20.0 + 100.0j)
+    monkeypatch.setattr(bench, "ac_gain", lambda env, code, centre_hz, network, folder: 2.0 - 3.0j)
+    monkeypatch.setattr(bench, "pad_lines", lambda: ["cpad_p x_p 0 100f", "cpad_n x_n 0 100f"])
+    return run
+
+
+@pytest.mark.parametrize("c", [-0.6 + 0.4j, 0.5 - 0.5j])
+def test_weak_only_sweep_gives_the_cubic_of_the_whole_sweep(monkeypatch, tmp_path, c):
+    run = stand_in(monkeypatch, c, fifth=-0.3)
+    whole = bench.compression({}, 8, FREQUENCY, tmp_path / "whole")
+    whole_levels = list(run)
+    run.clear()
+    weak = bench.compression({}, 8, FREQUENCY, tmp_path / "weak", weak_only=True)
+
+    assert weak.c == whole.c
+    assert weak.cubic_iip3_dbm == whole.cubic_iip3_dbm
+    assert list(weak.fit_levels_dbm) == list(whole.fit_levels_dbm)
+    # the sweep ends at the first level past the weak range, or the one after it
+    beyond = sorted(whole_levels).index(max(whole.fit_levels_dbm)) + 1
+    assert sorted(run) in (sorted(whole_levels)[:beyond + 1], sorted(whole_levels)[:beyond + 2])
+    assert len(run) < len(whole_levels)
+
+
+def test_weak_only_sweep_runs_a_likely_last_level_alone(monkeypatch, tmp_path):
+    # c = 0.5/V^2 moves the gain by 0.005 at -19 dBm and 0.013 at -15 dBm
+    run = stand_in(monkeypatch, 0.5)
+    result = bench.compression({}, 8, FREQUENCY, tmp_path / "weak", weak_only=True)
+    assert sorted(run) == [-40.0, -33.0, -29.0, -26.0, -23.0, -19.0, -15.0]
+    assert result.fit_levels_dbm[-1] == -19.0
+
+
+def test_weak_only_sweep_of_a_starved_circuit_adds_levels_below(monkeypatch, tmp_path):
+    # compressing at -33 dBm already, as the follower does with the sink fault
+    run = stand_in(monkeypatch, -60.0)
+    result = bench.compression({}, 8, FREQUENCY, tmp_path / "weak", weak_only=True)
+    assert sorted(run) == [-55.0, -50.0, -45.0, -40.0, -33.0]
+    assert result.fit_levels_dbm[0] == -55.0
+    assert abs(result.c + 60.0) < 0.5
+
+
+def test_weak_only_sweep_fails_where_no_level_is_weak(monkeypatch, tmp_path):
+    stand_in(monkeypatch, -2e4)
+    with pytest.raises(CompressionError):
+        bench.compression({}, 8, FREQUENCY, tmp_path / "weak", weak_only=True)
