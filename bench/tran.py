@@ -8,9 +8,21 @@ from lnameas.gain import db
 from lnameas.linearity import spectrum, tone_amplitude
 
 TONE_EMF_V = 2.83e-3          # -50 dBm available from 100 ohm
-SETTLE_S = 300e-9
-WINDOW_S = 200e-9
-STEPS_PER_PERIOD = 150
+
+# The passband's envelope settles with a time constant near 40 ns, 0.05 dB short of its
+# final gain at 200 ns and 0.003 dB at 300 ns (tt). The trapezoidal rule detunes the
+# passband by (pi/N)^2/3 of the tone at N steps a period, which reads 0.03 dB low at 150
+# steps and 0.09 dB low at 120, as the AC response predicts at the shifted frequency.
+SETTLE_S = 200e-9
+WINDOW_S = 20e-9
+STEPS_PER_PERIOD = 120
+
+
+def tone_gain(time, vout, vport, frequency):
+    """Gain at the tone from the output and port spectra of one stretch of whole periods."""
+    out_freq, out_bins = spectrum(time, vout)
+    port_freq, port_bins = spectrum(time, vport)
+    return tone_amplitude(out_freq, out_bins, frequency) / tone_amplitude(port_freq, port_bins, frequency)
 
 
 def main():
@@ -19,7 +31,8 @@ def main():
     frequency = centre.frequency_hz
     step = 1 / (frequency * STEPS_PER_PERIOD)
 
-    body = ".option method=trap\n" + control(f"""
+    # KLU is about a fifth faster here than the default solver
+    body = ".option method=trap klu\n" + control(f"""
 alterparam code = {centre.code}
 alterparam tone = {TONE_EMF_V}
 alterparam ftone = {frequency}
@@ -34,17 +47,23 @@ wrdata tone.txt vout vport
     run_deck(deck(env, "LNA whole-circuit transient, tone at centre", body), folder)
     data = read_wrdata(folder / "tone.txt")
     time = data["time"].real
-    # a whole number of periods in the window
+    vout, vport = data["vout"].real, data["vport"].real
+
+    # a whole number of periods in the window, and each half of it for the envelope
     periods = int(np.floor((time[-1] - SETTLE_S) * frequency))
     start = time[-1] - periods / frequency
     keep = time >= start
-    out_freq, out_bins = spectrum(time[keep], data["vout"].real[keep])
-    port_freq, port_bins = spectrum(time[keep], data["vport"].real[keep])
-    gain = tone_amplitude(out_freq, out_bins, frequency) / tone_amplitude(port_freq, port_bins, frequency)
+    gain = tone_gain(time[keep], vout[keep], vport[keep], frequency)
+    middle = time[-1] - (periods // 2) / frequency
+    first = keep & (time <= middle)
+    second = time >= middle
+    change = db(tone_gain(time[second], vout[second], vport[second], frequency)
+                / tone_gain(time[first], vout[first], vport[first], frequency))
 
     figure("gain_db", db(gain))
     figure("ac_gain_db", centre.gain_db)
     figure("tran_ac_error_db", abs(db(gain) - centre.gain_db))
+    figure("envelope_change_db", change)
     figure("centre_mhz", frequency / 1e6)
     return 0
 
