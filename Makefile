@@ -34,14 +34,16 @@ $(MODEL): model/lna_baw.va
 gmid: setup model
 	signoff sim $(DESIGN) gmid --corner $(SIGNOFF_CORNERS) --samples 0
 
-# the benches at the typical corner, then one table of all their figures
+# The benches at the typical corner in one signoff call, which shares CORES among them, then
+# one table of all their figures. The model bench runs two ngspice processes of its own.
+CORES ?= $(shell nproc)
+TYPICAL := build/signoff/baw_lna.typical
+
 typical: setup model
-	for bench in $(BENCHES); do \
-	  signoff sim signoff/baw_lna.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
+	signoff sim signoff/baw_lna.toml $(BENCHES) --corner tt --samples 0 -j $(CORES) --out $(TYPICAL)
 	python3 tools/results_table.py --print --corners tt --config signoff/baw_lna.toml \
-	  --values $(BENCHES:%=build/signoff/baw_lna.sim.%/spec/values.csv) \
-	  --run "signoff sim on signoff/baw_lna.toml, one bench at a time at tt with --samples 0, $$(date +%F)"
+	  --values $(TYPICAL)/spec/values.csv \
+	  --run "signoff sim on signoff/baw_lna.toml, all benches at tt with --samples 0, $$(date +%F)"
 
 test: gmid pytest signoff
 
