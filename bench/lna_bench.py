@@ -68,10 +68,9 @@ def centre_search(env, folder=None):
     folder = pathlib.Path(folder or env["folder"]) / "search"
     points = int(round((SEARCH_STOP_HZ - SEARCH_START_HZ) / SEARCH_STEP_HZ)) + 1
 
-    # The operating point of each code, not the AC points, sets the cost here. The code bits
-    # are altered in place, because a reset re-reads the whole extracted netlist, and noopiter
-    # goes straight to gmin stepping, where the direct Newton iteration always failed. Both
-    # read the same gain as alterparam with reset (1e-8 dB, every code at slow_hot).
+    # A reset re-reads the whole extracted netlist, so the code bits are altered in place,
+    # and noopiter skips the direct Newton iteration, which failed at every code before gmin
+    # stepping. The gains agree with alterparam and reset within 1e-8 dB (all codes, slow_hot).
     steps = []
     for code in CODES:
         steps += [f"alter vcode{bit} dc = {env['vdd'] * ((code >> bit) & 1):.12g}" for bit in range(5)]

@@ -9,10 +9,11 @@ from lnameas.linearity import spectrum, tone_amplitude
 
 TONE_EMF_V = 2.83e-3          # -50 dBm available from 100 ohm
 
-# The passband's envelope settles with a time constant near 40 ns, 0.05 dB short of its
-# final gain at 200 ns and 0.003 dB at 300 ns (tt). The trapezoidal rule detunes the
-# passband by (pi/N)^2/3 of the tone at N steps a period, which reads 0.03 dB low at 150
-# steps and 0.09 dB low at 120, as the AC response predicts at the shifted frequency.
+# The envelope settles with a time constant of 42 to 49 ns over the corners, 0.05 dB short
+# of its final gain at 200 ns at tt. At N steps a period the trapezoidal rule shows the
+# tone the circuit's response at about f (1 + (pi/N)^2 / 3), 0.08 to 0.11 dB low at 120
+# steps. Together they leave 0.12 to 0.17 dB against AC, inside the 0.3 dB of the
+# tran_ac_agreement row.
 SETTLE_S = 200e-9
 WINDOW_S = 20e-9
 STEPS_PER_PERIOD = 120
