@@ -70,8 +70,9 @@ Transient step and the resonator's Q
 ------------------------------------
 At 150 steps per RF period the trapezoidal rule reads the bench resonator alone (loaded Q
 about 775) 0.22 dB low against AC. The resonator check therefore uses 300 steps per
-period. The whole-circuit transient, at a loaded Q near 300, stays at 150 steps and agrees
-with AC within 0.03 dB at tt.
+period. The whole-circuit transient, at a loaded Q near 300, agreed with AC within
+0.04 dB at 150 steps. It now runs at 120 steps for its run time and agrees within
+0.12 dB (see the note on run time below).
 
 Follower in an isolated well
 ----------------------------
@@ -317,6 +318,178 @@ and 15 dB below its sweep, once. The faulted circuit then reads a model IIP3 of 
 at tt (and 13.6 dB of gain in ac), where the intact one reads -1.9 dBm. In the clean-clone
 CI run of 2026-12-21 the fault read -19.4 to -22.6 dBm over the four corners, below the
 -20 dBm of the ``iip3`` row at three of them, and signoff counted it caught.
+
+Run time of the sign-off benches
+--------------------------------
+
+signoff stops a bench command after 30 minutes, and CI has to finish on a two-core machine
+inside 7200 s, so ``.ci/run`` must stay under 10000 CPU-seconds. Timed with
+``/usr/bin/time -f "%U %S %e" signoff sim signoff/baw_lna.toml BENCH --corner CORNER
+--samples 0`` on 2026-12-21, ``tran`` took 905 CPU-seconds at tt and ``model`` 828 at tt
+and 891 at slow_hot. At slow_hot the transient of ``tran`` alone took 1200 CPU-seconds (its
+deck run in ngspice outside signoff, without the centre search). There were three causes.
+
+- ``tran`` simulated 300 ns of settling and a 200 ns window at 150 steps per RF period,
+  184000 time points at about 4.5 ms each.
+- ``model`` swept ten compression levels of 83 ns through the extracted core, although
+  the cubic comes from the lowest four or five. The higher levels only served the record
+  figures (P1dB, the follower's own P1dB and the levels at which the follower and the sink
+  leave saturation).
+- Every command bench starts with the centre search, 32 codes of 561 AC points. The AC
+  points cost little (0.2 s a code). A ``reset`` re-read the extracted netlist for each
+  code (0.8 s), and the direct Newton iteration of each operating point failed, at every
+  code, before gmin stepping took over (another 0.8 s), so a search took 60 to 70 s.
+  ``ac`` runs it in each of its 30 mismatch samples as well.
+
+The fixes are these.
+
+- The centre search alters the five code-bit sources in place and sets ``noopiter``, so
+  each code goes straight to gmin stepping without a reset. At slow_hot every code's gain
+  agreed with the old search within 1e-8 dB, and ``ac`` printed the same figures at tt and
+  slow_hot. A coarse and a fine pass of AC points would not have helped, since every AC
+  sweep solves its operating point again.
+- ``tran`` settles for 200 ns and reads a 20 ns window at 120 steps per period, with KLU.
+  The output envelope rises with a time constant of 42 ns at tt and slow_hot and 49 ns at
+  slow_cold. Against the 500 ns record at 150 steps it is 0.05 dB short of its final value
+  at 200 ns and 0.003 dB at 300 ns, at tt and at slow_hot. At N steps per period the
+  trapezoidal rule also makes a tone at f see the circuit's response at about
+  f (1 + (pi/N)^2 / 3). On the AC response of the centre code that costs 0.03 to 0.04 dB
+  at 150 steps, nearly all of the agreement figure before, and 0.08 to 0.11 dB at 120.
+  ``tran_ac_error_db`` now reads 0.115, 0.171, 0.115 and 0.124 dB at tt, slow_cold,
+  slow_hot and fast_cold, against 0.037 to 0.048 dB in the clean-clone CI run of
+  2026-12-21 and the 0.3 dB of its row. The bench also prints ``envelope_change_db``, the
+  gain of the window's second half over its first (0.009 to 0.016 dB).
+- ``model`` runs the compression levels two at a time from the lowest and stops at the
+  first level whose gain has left the weak range of the cubic fit, so the fit uses exactly
+  the levels of the whole sweep. A level that the cubic predicts past that range runs by
+  itself. At tt and fast_cold that is six levels, at the slow corners five, and with the
+  planted sink fault five (-40 and -33 dBm, then the three levels below them), where the
+  model still reads -20.6 dBm at tt. The level runs use KLU, which read the same gains as the default
+  solver within 3e-10, and 30 steps per period in place of 40, which moved the cubic IIP3
+  by 0.007 dB at tt. The record figures of the higher levels now come from the
+  ``compression`` bench alone, a design run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Before (CPU-s)
+     - After (CPU-s)
+     - Figures after
+   * - ac
+     - tt
+     - 64
+     - 42
+     - the same
+   * - ac
+     - slow_hot
+     - 65
+     - 34
+     - the same
+   * - noise
+     - tt
+     - 65
+     - 46
+     - the same
+   * - sparam
+     - tt
+     - 119
+     - 141
+     - the same
+   * - tran
+     - tt
+     - 905
+     - 382
+     - ``tran_ac_error_db`` 0.037 before, 0.115 after
+   * - tran
+     - slow_hot
+     - 1200 (transient alone)
+     - 335
+     - ``tran_ac_error_db`` 0.036 before, 0.115 after
+   * - model
+     - tt
+     - 828
+     - 358
+     - ``iip3_dbm`` -1.868 before, -1.874 after
+   * - model
+     - slow_hot
+     - 891
+     - 315
+     - ``iip3_dbm`` -5.363 before, -5.366 after
+   * - tran
+     - slow_cold
+     - not timed
+     - 317
+     - ``tran_ac_error_db`` 0.171
+   * - tran
+     - fast_cold
+     - not timed
+     - 299
+     - ``tran_ac_error_db`` 0.124
+   * - model
+     - slow_cold
+     - not timed
+     - 371
+     - ``iip3_dbm`` -5.451 (-5.454 in CI before)
+   * - model
+     - fast_cold
+     - not timed
+     - 375
+     - ``iip3_dbm`` -0.512 (-0.495 in CI before)
+
+The "after" figures are from the same command on this branch, the same day, and the CI
+figures from the clean-clone CI run of 2026-12-21. The
+machine was shared, with a load average of 3 to 8, and identical decks took up to twice
+as long in one run as in another. ``sparam`` spent 34 s on its centre search against 59 s
+before, but its other decks, unchanged, ran 104 s against 58 s.
+
+From these figures a whole ``.ci/run`` comes to about 7400 CPU-seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Runs
+     - CPU-s
+   * - ``ac`` (four corners, 30 samples at tt, the CMFB fault at four corners)
+     - 38
+     - 1600
+   * - ``ac`` of signoff/lna_core.toml
+     - 4
+     - 170
+   * - ``noise``, ``sparam``, ``loops`` at four corners, ``power`` at tt
+     - 13
+     - 850
+   * - ``startup`` at four corners
+     - 4
+     - 750
+   * - ``tran`` at four corners
+     - 4
+     - 1530
+   * - ``model`` at four corners
+     - 4
+     - 1500
+   * - ``model`` with the sink fault at four corners
+     - 4
+     - 910
+   * - ``make gmid``, pytest, ``make layout``, drc, lvs and pex
+     -
+     - 60
+
+The counts follow signoff/baw_lna.toml and signoff/lna_core.toml. ``loops``, ``power`` and
+``startup`` are the tt figures before (20, 22 and 187 s), and each other bench is counted
+at the largest figure measured for it. The model fault was timed at tt only (227 s). ``make
+setup`` and the layout fault of signoff/lna_core.toml were not timed. By the same counts
+the figures before come to about 17000 CPU-seconds, with ``tran`` at 1265 (its slow_hot
+transient and a 65 s search) and the model fault, which was not timed before, taken as the
+model bench and its three extra levels (1070).
+
+``make typical`` now runs its eight benches in one ``signoff sim`` call with
+``-j $(CORES)``, which defaults to the machine's cores. With ``make typical CORES=1`` it
+took 1157 CPU-seconds and 1026 s of wall time on 2026-12-21 (load average 3 to 5). With
+more cores the wall time falls towards that of the longest bench, ``tran`` at about 380 s,
+but that was not run here, since the machine was shared.
 
 Known limits
 ------------
