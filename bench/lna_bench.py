@@ -54,7 +54,7 @@ def deck(env, title, body, source=True, resonator=True):
         lines.append(f".include {ROOT}/bench/env/lna_source.spice")
     if resonator:
         lines.append("xbaw x_p x_n baw_module")
-    lines.append("xdut g_p g_n s_p s_n x_p x_n out_p out_n b0 b1 b2 b3 b4 ibias vdd 0 lna_top")
+    lines.append("xdut g_p g_n s_p s_n x_p x_n out_p out_n b0 b1 b2 b3 b4 en ibias vdd 0 lna_top")
     lines.append(body)
     lines.append(".end")
     return "\n".join(lines) + "\n"

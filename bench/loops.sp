@@ -14,7 +14,7 @@ xbaw xb_p xb_n baw_module
 
 xcore g_p g_n s_p s_n x_p x_n out_p out_n b0 b1 b2 b3 b4
 + vg vcas vref vbp vgf vsink cmc_o cmc_i fb_o_p fb_i_p fb_o_n fb_i_n vdd 0 lna_core
-xbias ibias cmc_i vg vcas vref vbp vgf vsink vdd 0 lna_bias
+xbias ibias en cmc_i vg vcas vref vbp vgf vsink vdd 0 lna_bias
 
 * Tian probes, one loop broken at a time (tcm, tfp, tfn select it)
 vt_cm cmc_o cmc_i dc 0 ac {tcm*(1-tian)}

@@ -6,7 +6,7 @@ LNA supply power, idle current from a transient
 .include bench/env/lna_source.spice
 xbaw x_p x_n baw_module
 
-xdut g_p g_n s_p s_n x_p x_n out_p out_n b0 b1 b2 b3 b4 ibias vdd 0 lna_top
+xdut g_p g_n s_p s_n x_p x_n out_p out_n b0 b1 b2 b3 b4 en ibias vdd 0 lna_top
 
 * No tone is applied, so the step is not held to 1/150 of the RF period.
 .option method=trap

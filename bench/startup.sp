@@ -14,15 +14,17 @@ xenv port_p port_n g_p g_n s_p s_n lna_input_env lg={lg} ls={ls}
 xbaw x_p x_n baw_module
 xmixer out_p out_n mixer_load
 
-* code bits follow the supply
+* code bits and the enable follow the supply
 vcode4 c4 0 pwl(0 0 {tramp} {vdd})
+ven en_drive 0 pwl(0 0 {tramp} {vdd})
+xen en_drive en code_bit
 xbit0 0 b0 code_bit
 xbit1 0 b1 code_bit
 xbit2 0 b2 code_bit
 xbit3 0 b3 code_bit
 xbit4 c4 b4 code_bit
 
-xdut g_p g_n s_p s_n x_p x_n out_p out_n b0 b1 b2 b3 b4 ibias vdd 0 lna_top
+xdut g_p g_n s_p s_n x_p x_n out_p out_n b0 b1 b2 b3 b4 en ibias vdd 0 lna_top
 
 * No tone is applied, so neither the 1/150 step nor the trapezoidal rule is needed here.
 * Gear and the default reltol were needed to get through the first nanoseconds of the

@@ -14,13 +14,13 @@ BAND = "lin 801 2.35e9 2.55e9"
 NOTES = """\
  BAW-loaded 2.45 GHz LNA: lna_top with lna_core extracted from its layout and lna_bias as schematic
  corner {corner} ({process} devices, {vdd:g} V, {temp} C), tuning code {code} (centre {centre:.2f} MHz)
- vdd and the 50 uA ibias are ideal sources
+ vdd and the 50 uA ibias are ideal sources, en at VDD
  port 1 port_p, port 2 port_n: board side of the 5.3 nH gate coils, 50 ohm each (100 ohm differential)
  port 3 out_p, port 4 out_n: the output pins, 50 ohm each
  every port sits behind a 100 pF DC block, which is part of the network
  inside: gate coils 5.3 nH and degeneration coils 2.7 nH, Q 10 at 2.45 GHz, 100 fF pad on g_p and g_n
  inside: BAW resonator (BVD, C0 0.40 pF, fs 2422.5 MHz at 27 C) with 1 nH, 0.51 ohm bond wires and 100 fF pads
- inside: the 200 fF mixer load on out_p and out_n, and the code pins held through 10 kohm
+ inside: the 200 fF mixer load on out_p and out_n, and the code pins and en held through 10 kohm
  grid: 0.1 to 10 GHz at 50 points a decade, and 2.35 to 2.55 GHz at 0.25 MHz in its place there"""
 
 

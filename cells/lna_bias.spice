@@ -1,6 +1,6 @@
 * LNA bias: mirror from the 50 uA bench current and the replicas that set the core
 
-.subckt lna_bias ibias cmc vg vcas vref vbp vgf vsink vdd vss
+.subckt lna_bias ibias en cmc vg vcas vref vbp vgf vsink vdd vss
 
 * reference, 50 uA at gm/ID 10, L 1 for mirror accuracy
 xmref ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.6p ad=2.6p ps=17u pd=17u
@@ -79,4 +79,28 @@ xcgf vgf vss cap_cmim w=10u l=10u
 xmp_s vsink vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12 as=22.1p ad=22.1p ps=137.5u pd=137.5u
 xmsd vsink vsink vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 xcsink vsink vss cap_cmim w=10u l=10u
+
+* power-down, en at 0 V
+* en_b for the NMOS clamps, a minimum inverter as in the bank bits
+xmen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=3.36u pd=3.36u
+xmen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=2.36u pd=2.36u
+* ibias clamp, 2 um: a reference left on holds the pin at 13 to 24 mV, far below the mirrors' threshold
+xmoff_ib ibias en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Once vbp is at VDD every source here and the CMFB tail is off, so the other switches
+* carry only leakage. They are 0.5 um wide, and L 0.5 keeps their own off-state leakage
+* into the enabled bias lines low.
+* vbp and cmc to VDD: PMOS sources, CMFB tail and trims off
+xmoff_bp vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=2.36u pd=2.36u
+xmoff_cmc cmc en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=2.36u pd=2.36u
+* vg, vcas, vgf and vsink to vss: pair, cascodes, followers and sinks off
+xmoff_vg vg en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=2.36u pd=2.36u
+xmoff_cas vcas en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=2.36u pd=2.36u
+xmoff_gf vgf en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=2.36u pd=2.36u
+xmoff_sink vsink en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=2.36u pd=2.36u
+* servo integrator clamped rather than held
+* With ntf and nbase both at 0 V the capacitor between them starts empty, as after a
+* supply ramp, so wake-up repeats the start-up. A held ntf would drift by leakage during
+* a long power-down and wake from wherever it had got to.
+xmoff_tf ntf en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=2.36u pd=2.36u
+xmoff_base nbase en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=2.36u pd=2.36u
 .ends lna_bias

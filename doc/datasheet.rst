@@ -48,6 +48,10 @@ Pins of ``lna_top``:
    * - b0 to b4
      - in
      - tuning code, b4 the MSB, each bit at 0 V or VDD (code 0 gives the highest frequency)
+   * - en
+     - in
+     - enable, static, VDD for normal operation and 0 V for power-down (the testbenches drive it
+       through 10 kohm)
    * - ibias
      - in
      - 50 uA reference current into the pin
@@ -95,6 +99,8 @@ Operating conditions
      - 200 fF per side
    * - Tuning code
      - static, 0 V or VDD on every bit (the testbenches drive each bit through 10 kohm)
+   * - Enable
+     - static, 0 V or VDD on ``en``
    * - Supply power
      - 4.48 mW at tt, so 3.7 mA from 1.2 V
 
@@ -442,6 +448,109 @@ Each model bench run leaves its fitted parameters in ``model_parameters.txt`` in
 folder, ready for a ``.model`` card of ``lna_baw``. The model's ports are ``in_p`` and
 ``in_n`` at the port plane (the board side of the gate coils, behind a 2 x 50 ohm source)
 and ``out_p`` and ``out_n``, which it drives as ideal sources.
+
+Power-down
+----------
+
+With ``en`` at 0 V the IP draws only leakage. Switches in ``lna_bias`` clamp the ``ibias``
+pin to ground, pull ``vbp`` and ``cmc`` to VDD and pull ``vg``, ``vcas``, ``vgf`` and
+``vsink`` to ground. Every current source, the CMFB amplifier, the trims, the input pair,
+the cascodes, the followers and the sinks are then off, and the load nodes rise to VDD
+through the load resistors, so there is no DC across the resonator. The switches sit on
+bias lines only, and the RF path carries no new device. The enabled figures above are
+unchanged by them: the ``ac``, ``noise``, ``loops``, ``power`` and ``startup`` benches at tt
+and slow_hot (``signoff sim signoff/baw_lna.toml BENCH --corner tt,slow_hot``,
+2026-12-21) read the results table's figures to its last digit, except the CMFB phase
+margin, which is 0.04 degrees lower at both corners.
+
+The servo's integrating capacitor is discharged in power-down rather than held, so a
+wake-up repeats the start-up from a supply ramp and does not depend on how long the IP was
+off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10 11 11 11 8
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Unit
+   * - Supply current powered down, ``ibias`` off
+     - at most 1000
+     - 18.9
+     - 0.6
+     - 37.9
+     - 32.1
+     - nA
+   * - Supply current powered down, ``ibias`` left on
+     -
+     - 22.1
+     - 0.6
+     - 50.0
+     - 32.5
+     - nA
+   * - ``ibias`` pin voltage powered down, reference left on
+     -
+     - 16.7
+     - 20.1
+     - 23.7
+     - 13.3
+     - mV
+   * - Wake-up, ``en`` rising to centre gain within 0.5 dB of its settled value
+     - at most 1000
+     - 194
+     - 245
+     - 207
+     - 194
+     - ns
+   * - Centre code and gain of the wake-up run
+     -
+     - 8, 17.6
+     - 12, 17.7
+     - 4, 17.9
+     - 15, 17.1
+     - dB
+
+The currents are the worse of codes 0 and 31, taken from a transient with ``en`` at 0 V
+(``signoff sim signoff/baw_lna.toml powerdown --corner tt,slow_cold,slow_hot,fast_cold``,
+2026-12-21). The supply current with ``ibias`` left on is the IP's own, without the 50 uA
+that the clamp sinks from the reference to ground. At ff, 85 C and 1.32 V, which no corner
+above combines, the same bench read 650 nA with ``ibias`` off and 734 nA with it left on
+(``signoff sim bench/design.toml powerdown --corner fast_hot_low --at vdd=1.32``,
+2026-12-21), so the leakage grows fast with temperature at the fast corner.
+
+The wake-up figures come from ``signoff sim signoff/baw_lna.toml wakeup --corner
+tt,slow_cold,slow_hot,fast_cold`` (2026-12-21), on the extracted core. The bench finds the
+centre code with ``en`` at VDD, then starts a transient from the powered-down operating
+point with a -50 dBm tone at centre and raises ``en`` after 2 ns, with the supply and
+``ibias`` on. The gain from the input port to the output is read in windows of 10 RF
+periods, and the wake-up time ends with the last window that lies more than 0.5 dB from the
+gain of the run's last 100 ns. The run covers 1.1 us, so the settled gain is taken well
+after the slowest wake-up. Note that the resonator's own envelope is part of the wake-up:
+the gain climbs from about -61 dB with ``en`` low through 17.1 dB at 180 ns at tt.
+
+The bench runs at 10 time steps per RF period to keep it short. At tt the same bench read
+194 ns at 10 steps, 189 ns at 20 and 184 ns at 100 steps per period (2026-12-21), so the
+coarse step reads the wake-up about 6 % long. Its settled gain agrees with the AC centre gain
+within 0.001 dB at every corner.
+
+Sequencing
+~~~~~~~~~~
+
+- ``ibias`` may stay on while the IP is powered down. The clamp then sinks the 50 uA
+  reference to ground with the pin near 20 mV, and the IP's own supply current stays at the
+  leakage above. If the reference is fed from the same supply, the supply carries the
+  50 uA as well.
+- Bring ``ibias`` up before ``en``, or together with it. The wake-up time is counted from
+  the later of the two, and the figure above was taken with the reference already on.
+- Pull ``en`` low before the reference is turned off. A reference removed with ``en`` high
+  leaves the bias lines unclamped and the servo capacitor charged, and a start from that
+  state has not been simulated.
+- At power-up ``en`` may follow the supply ramp. The start-up row of the results table is
+  taken that way, with ``en`` and the code bits rising with the supply.
 
 Curves
 ------

@@ -318,6 +318,21 @@ at tt (and 13.6 dB of gain in ac), where the intact one reads -1.9 dBm. In the c
 CI run of 2026-12-21 the fault read -19.4 to -22.6 dBm over the four corners, below the
 -20 dBm of the ``iip3`` row at three of them, and signoff counted it caught.
 
+Wake-up transient at a coarse step
+----------------------------------
+The wake-up bench needs a tone at centre in a transient of the whole circuit over about
+1 us, and at 100 steps per RF period a 700 ns run cost about 20 CPU-minutes at tt. At a
+fixed step the trapezoidal rule answers a tone at f as the circuit would at
+f·tan(π/N)/(π/N) for N steps a period, 0.8 % (20 MHz) high at 20 steps, so the bench sets
+its tone low by that factor. The first runs at 20 steps still read the settled gain 1.8 dB
+under the AC centre gain at tt and slow_hot, because the step control shortened about a
+tenth of the steps and the correction holds only at a fixed step. With ``trtol=1000``
+every step stays at the set one, and the settled gain agrees with AC within 0.003 dB even
+at 10 steps a period. At tt the bench then read a wake-up of 194 ns at 10 steps, 189 ns at
+20 and 184 ns at 100 (ngspice on the bench's deck with only the step count changed,
+2026-12-21), because a coarse step slows the resonator's envelope slightly. The bench runs
+at 10 steps a period, so it reads about 6 % long.
+
 Known limits
 ------------
 These were found while designing and are not fixed yet.

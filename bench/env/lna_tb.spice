@@ -1,6 +1,6 @@
 * Standard surroundings of the LNA, less the source and the resonator
 
-.param lg=5.3n ls=2.7n code=16
+.param lg=5.3n ls=2.7n code=16 en=1
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
@@ -19,3 +19,7 @@ xbit1 c1 b1 code_bit
 xbit2 c2 b2 code_bit
 xbit3 c3 b3 code_bit
 xbit4 c4 b4 code_bit
+
+* enable at VDD (en=1) or 0 V (en=0), through 10 kohm like the code bits
+ven en_drive 0 {vdd*en}
+xen en_drive en code_bit

@@ -48,6 +48,7 @@ IIP3 rows are judged on it.
 | x_p, x_n | inout | load nodes, to the BAW through pads and bond wires |
 | out_p, out_n | out | to the mixer input, DC level near 0.35 V |
 | b0 to b4 | in | static tuning code, b4 the MSB, 0 V or VDD |
+| en | in | static enable, VDD for normal operation, 0 V powers the IP down to leakage |
 | ibias | in | 50 uA bench current |
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
