@@ -27,13 +27,14 @@ xcvg vg vss cap_cmim w=10u l=10u
 
 * trim servo
 * A 1/32 copy of one load trim (half its width per length, 32 times its degeneration)
-* is held against a 3.4 uA reference on ntf. The capacitor on ntf integrates the
+* is held against a 2.9 uA reference on ntf. The capacitor on ntf integrates the
 * difference and sets the current that the sink takes from the input replica, so a
-* trim above its set value lowers the pair current. The trims settle at 88 to 93 uA
+* trim above its set value lowers the pair current. The trims settle at 74 to 78 uA
 * over the corners, whatever VSG/R_L and the replica's offset ask of the pair.
+* At 90 uA the trim kept only 82 mV above saturation at ff, 85 C, 1.08 V.
 xmtrim_r ntf cmc str vdd sg13_lv_pmos w=0.75u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xrstr vdd str vss rppd w=0.5u l=45u
-xmtref ntf ibias vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.43p ad=0.43p ps=3.18u pd=3.18u
+xmtref ntf ibias vss vss sg13_lv_nmos w=1.05u l=2u ng=1 as=0.36p ad=0.36p ps=2.78u pd=2.78u
 * sink, 30 to 85 uA, 2 kohm of degeneration keeps its gm near 0.25 mS
 xmts vg ntf nts vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 xrts nts vss vss rppd w=1u l=7.5u

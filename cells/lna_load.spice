@@ -18,7 +18,7 @@ xcai_n ga_n vdd cap_cmim w=5u l=5u
 xrl_p vdd x_p vss rppd w=4u l=11u
 xrl_n vdd x_n vss rppd w=4u l=11u
 
-* CMFB trim, 90 uA at gm/ID 6 (7.6 uA/um at L 0.5), with 0.8 kohm of degeneration
+* CMFB trim, 75 uA at gm/ID 6.6 (6.3 uA/um at L 0.5), with 0.8 kohm of degeneration
 * lna_bias servos the pair current so that the trim stays at its set value at every
 * corner. The degeneration drops 70 mV, halves the trim's noise and keeps cmc near the
 * CMFB amplifier's balanced output, where its offset is small.
