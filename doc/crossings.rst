@@ -168,6 +168,51 @@ Every row holds at every crossing but one project row. At fast_hot_low the CMFB 
 ``signoff/pending`` until the trim or its degeneration is resized. NF at fast_hot_low is
 5.95 dB, just inside the 6 dB stretch row.
 
+The trim servo was then set to 75 uA in place of 90 uA (design note "Trim saturation at
+ff, 85 C, 1.08 V"), and ``ac`` was run again at the crossings (``signoff sim
+bench/design.toml ac --samples 0`` with ``--corner fast_hot_low,slow_bcs`` and then
+``--corner sf,fs,fast_wcs``, 2026-12-21). The trim now keeps 0.111 V above saturation at fast_hot_low, and every row
+of the ac bench holds at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - fast_hot_low
+     - sf
+     - fs
+     - slow_bcs
+     - fast_wcs
+   * - trim current (uA)
+     - at least 50
+     - 77.1
+     - 74.1
+     - 77.2
+     - 72.1
+     - 77.8
+   * - trim above saturation (V)
+     - at least 0.1
+     - 0.111
+     - 0.210
+     - 0.269
+     - 0.381
+     - 0.230
+   * - active inductor against its replica (%)
+     - within 15
+     - -4.4
+     - -4.6
+     - -3.7
+     - 7.7
+     - -12.6
+   * - gain (dB)
+     - at least 15
+     - 17.10
+     - 17.58
+     - 17.69
+     - 17.12
+     - 17.33
+
 Device voltages
 ---------------
 

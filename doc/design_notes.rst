@@ -318,6 +318,20 @@ at tt (and 13.6 dB of gain in ac), where the intact one reads -1.9 dBm. In the c
 CI run of 2026-12-21 the fault read -19.4 to -22.6 dBm over the four corners, below the
 -20 dBm of the ``iip3`` row at three of them, and signoff counted it caught.
 
+Trim saturation at ff, 85 C, 1.08 V
+-----------------------------------
+At the crossing ff, 85 C, 1.08 V the active inductor's VSG is smallest, so the load common
+mode sits highest, and the trim at 90 uA kept only 82 mV between its source-drain voltage
+and its saturation voltage, against the 0.1 V that ``trim_saturation`` holds at the
+sign-off corners. The trim's overdrive and its degeneration drop both fall with its
+current, so the servo's reference is now 2.9 uA in place of 3.4 uA, and the trims settle
+at 74 to 78 uA. At fast_hot_low the trim now keeps 0.111 V (ac, 2026-12-21). Every row
+holds at the four corners and at sf, fs, slow_bcs and fast_wcs (ac, noise, loops and
+startup at the corners, ac at the crossings). The cost is on the active inductor at
+fast_cold, which moved from -11.8 to -13.5 % of its replica, because ``cmc`` rises with the
+smaller trim VSG, while at slow_cold it moved from +11.9 to +9.0 %. NF moved by 0.03 dB at
+most.
+
 Known limits
 ------------
 These were found while designing and are not fixed yet.
@@ -328,8 +342,6 @@ These were found while designing and are not fixed yet.
 - An off bank switch carries VDD plus the load-node swing across its gate oxide, 1.644 V
   at fast_wcs and 1.638 V at fast_cold with one tone whose peak equals two tones of
   -20 dBm, against the 1.65 V of the kit's rating (``doc/crossings.rst``).
-- At the crossing ff, 85 C, 1.08 V the CMFB trim keeps 0.082 V above saturation, under
-  the 0.1 V that the sign-off corners hold.
 - Under mismatch at ss, bcs passives, -40 C and 1.08 V the active inductor runs up to
   28 % above its replica in 30 samples (ac), because it takes about two thirds of the
   input pair's per-side current mismatch.

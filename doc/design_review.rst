@@ -189,9 +189,12 @@ at slow_hot. Its findings were about what the drawn core would do to the figures
    * - C5
      - A two-tone IIP3 at one level cannot show the third-order slope.
      - minor
-     - Not built yet. The extracted two-tone record with two levels 6 dB apart stands in the
-       ``extracted_iip3`` item of the pending list.
-     - none yet
+     - The two-tone bench runs two levels 6 dB apart and prints the slope of the
+       third-order products. On the extracted core at tt it read an IIP3 of -1.59 dBm at
+       -35 dBm a tone and -1.92 dBm at -29 dBm, with the products rising 3.11 dB per dB
+       (``make twotone``, 2026-12-21). The model bench runs the same two levels on the
+       model at every corner and prints the slope as ``im3_slope``.
+     - ``make twotone`` (outside CI, tt only); ``model`` at every corner
    * - C6
      - ``tools/ngrun.py`` kept its own corner table beside ``signoff sim``.
      - moderate
@@ -290,3 +293,55 @@ in the failing cases are theirs, on the schematic.
      - The design note gives the extracted figures, and the crossings run ``loops`` at
        ``fast_wcs``.
      - project row ``load_conductance`` and its goal; ``make crossings``
+
+Review of the plan for power-down, the whole IP drawn and a gain step
+---------------------------------------------------------------------
+
+The plan's later section added a power-down state, the whole IP as one drawn macro, a
+low-gain state and a table of the centre code over temperature. It was reviewed by one
+reviewer who had no part in it and read it against the built cells, with small operating
+points and a linear fit of the load. The failing cases and figures are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - F1
+     - A low-gain NMOS switch at the load common mode has only 0.45 to 0.65 V of gate
+       drive. Holding an 8 to 12 dB step over the corners takes about 100 um, which puts
+       about 50 fF on each load node in high gain and pulls the top of the range at
+       slow_hot to about 2451.5 MHz, under the 2452 MHz goal.
+     - serious
+     - No gain step is built. A future step must act at the input pair or ahead of it,
+       with S11 held, and will get a plan and a review of its own.
+     - none; nothing was built
+   * - F2
+     - At -10 dBm the pair's mean current rises by 0.6 to 0.8 mA per side, which the
+       90 uA trims cannot supply, so the load common mode falls past the cascode's margin
+       at the slow corners in either gain state. A load shunt cannot move compression
+       from about -15 dBm.
+     - serious
+     - As F1, no gain step is built.
+     - none; the compression bench's levels at which the follower and the sink leave
+       saturation (``model`` at every corner) show where the enabled IP limits
+   * - F3
+     - At the image the resonator dominates the load, so a load shunt lowers rejection by
+       about the size of the step (13.5, 11.5 and 9.6 dB at tt for steps of 8, 10 and
+       12 dB).
+     - serious
+     - As F1, no gain step is built.
+     - none; nothing was built
+   * - F4
+     - A flat extraction of ``lna_top`` joins ``cmc_o`` to ``cmc_i`` and each ``fb_o`` to
+       its ``fb_i``, so the loops bench would have no place for its Tian probes.
+     - serious
+     - ``signoff/baw_lna.toml`` keeps ``lna_core`` and ``lna_bias`` as its leaves, and the
+       loops bench breaks the loops at the core's pin pairs. The bias cell and the macro
+       are not drawn yet, so this holds as the IP stands; when they are drawn, the macro
+       gets a configuration of its own for its flat extraction.
+     - ``loops`` at every corner in ``signoff run signoff/baw_lna.toml``
