@@ -564,7 +564,7 @@ a scaled replica of the active inductor.
 The active inductor itself carries only about 160 uA at gm/ID 13 (gm 1.65 to 2.0 mS, near
 the thesis's 1.7 mS at a fifth of its current). A 730 ohm resistor to VDD on each side
 carries most of the pair current and sets the loss at the peak, and a small PMOS trim
-takes the rest, held near 90 uA by a servo in ``lna_bias``. Even so the stack is tight. On
+takes the rest, held near 75 uA by a servo in ``lna_bias``. Even so the stack is tight. On
 the extracted core at slow_cold the input device keeps 0.028 V above its saturation
 voltage and the cascode 0.111 V (design notes, "Input device out of saturation at ss, bcs,
 -40 C, 1.08 V"). The load is now a large part of the noise. At tt the ``noise`` bench
