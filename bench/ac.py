@@ -4,6 +4,7 @@ import numpy as np
 
 from lna_bench import (centre_search, control, deck, environment, figure, inner, nmos_copy, pmos_copy,
                        read_wrdata, resistor_copy, run, run_deck)
+from lnameas.bias import farthest_from_zero
 from lnameas.centre import find_centre
 
 # The core's devices have no names in an extracted netlist, so its currents are read from
@@ -15,6 +16,7 @@ REPLICA = "abs(@n.xdut.xbias.xmai_r.nsg13_lv_pmos[ids])"
 
 def copies(env):
     return (pmos_copy("copy_ai", "lna_load", "xmai_p", "x_p", "x_p")
+            + pmos_copy("copy_ai_n", "lna_load", "xmai_n", "x_n", "x_n")
             + resistor_copy("copy_trim_source", "lna_load", "xrst_p", inner(env, "xload.st_p"))
             + pmos_copy("copy_trim", "lna_load", "xmtrim_p", "xdut.cmc", "x_p", inner(env, "xload.st_p"))
             + resistor_copy("copy_r3", "lna_follower", "xr3", inner(env, "xfollower.xp.drain"))
@@ -28,7 +30,8 @@ RECORDS = {
     "i_ai_ua": "abs(i(vcopy_ai))*1e6",
     # the CM reference replica is a sixth of the active inductor
     "i_ai_set_ua": f"6*{REPLICA}*1e6",
-    "i_ai_error_pct": f"100*(abs(i(vcopy_ai))/(6*{REPLICA})-1)",
+    "i_ai_p_error_pct": f"100*(abs(i(vcopy_ai))/(6*{REPLICA})-1)",
+    "i_ai_n_error_pct": f"100*(abs(i(vcopy_ai_n))/(6*{REPLICA})-1)",
     "i_trim_ua": "abs(i(vcopy_trim_source))*1e6",
     "trim_vsd_margin_v": f"abs({COPY}[vds])-abs({COPY}[vdss])",
     "i_follower_ua": "abs(i(vcopy_r3))*1e6",
@@ -63,9 +66,14 @@ let zload = (v(x_p)-v(x_n))/2
 wrdata zload.txt zload
 """)
     log = run_deck(deck(env, "LNA operating point and load at centre", body), folder)
+    found = {}
     for line in log.splitlines():
-        if " = " in line and line.split(" = ")[0].strip() in list(RECORDS) + ["cmc_v", "x_cm_v"]:
+        name, _, value = line.partition(" = ")
+        if name.strip() in list(RECORDS) + ["cmc_v", "x_cm_v"]:
             print(line.strip())
+            found[name.strip()] = value
+    # Under mismatch the two sides differ, so the row takes the worse one.
+    figure("i_ai_error_pct", farthest_from_zero([found["i_ai_p_error_pct"], found["i_ai_n_error_pct"]]))
     zload = read_wrdata(folder / "zload.txt")["zload"][0]
     figure("z_load_ohm", abs(zload))
 
