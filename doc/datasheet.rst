@@ -457,11 +457,17 @@ pin to ground, pull ``vbp`` and ``cmc`` to VDD and pull ``vg``, ``vcas``, ``vgf`
 ``vsink`` to ground. Every current source, the CMFB amplifier, the trims, the input pair,
 the cascodes, the followers and the sinks are then off, and the load nodes rise to VDD
 through the load resistors, so there is no DC across the resonator. The switches sit on
-bias lines only, and the RF path carries no new device. The enabled figures above are
-unchanged by them: the ``ac``, ``noise``, ``loops``, ``power`` and ``startup`` benches at tt
-and slow_hot (``signoff sim signoff/baw_lna.toml BENCH --corner tt,slow_hot``,
-2026-12-21) read the results table's figures to its last digit, except the CMFB phase
-margin, which is 0.04 degrees lower at both corners.
+bias lines only, and the RF path carries no new device. Their off-state leakage into the
+enabled lines is 0.23 nA or less per switch at slow_hot (an operating point,
+2026-12-21), against the 2.9 uA reference on the servo's integrator, the most sensitive
+of those lines. The ``ac``, ``noise``, ``loops``, ``power`` and ``startup`` benches were
+run with the switches at tt and slow_hot (``signoff sim signoff/baw_lna.toml BENCH
+--corner tt,slow_hot``, 2026-12-21, on the design with the earlier 90 uA trim) and
+compared with the results table of that design, and for ``loops``, and for ``ac`` and
+``startup`` at slow_hot, with the same benches run without the switches. The CMFB loop's
+phase margin fell by 0.04 degrees and its unity-gain frequency by 0.02 MHz at both
+corners, and at slow_hot the trim current rose by 0.005 uA and the start-up by 0.04 ns. No other figure moved by more than a unit in its
+fourth digit.
 
 The servo's integrating capacitor is discharged in power-down rather than held, so a
 wake-up repeats the start-up from a supply ramp and does not depend on how long the IP was
@@ -501,17 +507,24 @@ off.
      - mV
    * - Wake-up, ``en`` rising to centre gain within 0.5 dB of its settled value
      - at most 1000
-     - 194
-     - 245
-     - 207
+     - 198
+     - 249
+     - 211
      - 194
      - ns
-   * - Centre code and gain of the wake-up run
+   * - Centre code of the wake-up run
      -
-     - 8, 17.6
-     - 12, 17.7
-     - 4, 17.9
-     - 15, 17.1
+     - 8
+     - 12
+     - 4
+     - 15
+     -
+   * - Settled gain of the wake-up run
+     -
+     - 17.6
+     - 17.6
+     - 17.9
+     - 17.0
      - dB
 
 The currents are the worse of codes 0 and 31, taken from a transient with ``en`` at 0 V
@@ -529,13 +542,13 @@ point with a -50 dBm tone at centre and raises ``en`` after 2 ns, with the suppl
 ``ibias`` on. The gain from the input port to the output is read in windows of 10 RF
 periods, and the wake-up time ends with the last window that lies more than 0.5 dB from the
 gain of the run's last 100 ns. The run covers 1.1 us, so the settled gain is taken well
-after the slowest wake-up. Note that the resonator's own envelope is part of the wake-up:
-the gain climbs from about -61 dB with ``en`` low through 17.1 dB at 180 ns at tt.
+after the slowest wake-up. Note that the resonator's own envelope, with the 7.5 MHz
+passband, is part of the wake-up as well as the bias.
 
-The bench runs at 10 time steps per RF period to keep it short. At tt the same bench read
-194 ns at 10 steps, 189 ns at 20 and 184 ns at 100 steps per period (2026-12-21), so the
-coarse step reads the wake-up about 6 % long. Its settled gain agrees with the AC centre gain
-within 0.001 dB at every corner.
+The bench runs at 10 time steps per RF period to keep it short. On the design with the
+earlier 90 uA trim the same bench read 194 ns at tt at 10 steps, 189 ns at 20 and 184 ns
+at 100 steps per period (2026-12-21), so the coarse step reads the wake-up about 6 % long.
+Its settled gain agrees with the AC centre gain within 0.001 dB at every corner.
 
 Sequencing
 ~~~~~~~~~~
@@ -544,13 +557,14 @@ Sequencing
   reference to ground with the pin near 20 mV, and the IP's own supply current stays at the
   leakage above. If the reference is fed from the same supply, the supply carries the
   50 uA as well.
-- Bring ``ibias`` up before ``en``, or together with it. The wake-up time is counted from
-  the later of the two, and the figure above was taken with the reference already on.
+- Bring ``ibias`` up before ``en``, or together with it. The wake-up figure above was taken
+  with the reference already on. A reference that arrives after ``en`` adds its own
+  settling, which has not been simulated.
 - Pull ``en`` low before the reference is turned off. A reference removed with ``en`` high
   leaves the bias lines unclamped and the servo capacitor charged, and a start from that
   state has not been simulated.
-- At power-up ``en`` may follow the supply ramp. The start-up row of the results table is
-  taken that way, with ``en`` and the code bits rising with the supply.
+- At power-up ``en`` may rise with the supply. The ``startup`` bench ramps the supply,
+  ``ibias``, ``en`` and the code bits together.
 
 Curves
 ------
