@@ -347,6 +347,36 @@ at 10 steps a period. At tt the bench then read a wake-up of 194 ns at 10 steps,
 2026-12-21), because a coarse step slows the resonator's envelope slightly. The bench runs
 at 10 steps a period, so it reads about 6 % long.
 
+Active inductor under mismatch at ss, bcs, -40 C, 1.08 V
+-------------------------------------------------------
+The ``active_inductor_match`` row holds the active inductor within 15 % of its scaled
+replica at the four corners. Under mismatch at ss, bcs passives, -40 C and 1.08 V it does
+not: 30 samples of the first extracted core read -1.9 to +27.6 % on the p side. The ac
+bench now reads both sides and holds the worse one to the row, because the n side can be
+the worse (on the schematic at slow_bcs, 30 samples, the p side read -16.7 to +23.7 % and
+the n side -25.7 to +30.8 %). The bench copy that reads each active inductor draws its
+own mismatch, but on the schematic it read the same spread as the device itself (sigma
+9.4 against 9.0 %), so the spread is the circuit's. Its common-mode part (sigma 6.6 %)
+and its differential part (7.2 %) are about equal. Three attempts were made, each with
+``signoff sim bench/design.toml ac --corner slow_bcs --samples 30`` on 2026-12-21.
+
+1. The trim servo at 75 uA instead of 90 uA (note above) moved the nominal error at
+   slow_bcs from +10.4 to +7.7 %. On the extracted core the worse side now reads -5.7 to
+   +24.7 %. This change is kept.
+2. A replica of four times the area (13.3 um at 100 uA) on an uncommitted copy of the bias
+   cell cut the replica's own spread from 3.6 to 2.7 uA (sigma), and the error read -2.1
+   to +24.0 % on the p side, for 0.09 mW more. It was not kept.
+3. A CMFB amplifier of four times the area (pair 40 um by 0.4 um, mirror 10 um by 2 um) on
+   an uncommitted copy of the input cell read -25.4 to +27.0 % on the schematic against
+   -25.7 to +30.8 %, while the gain fell by 0.4 dB and the CMFB margin at fast_cold from
+   71 to 55 degrees (loops). It was not kept.
+
+The differential part comes from the input pair (the active inductor takes about two
+thirds of its per-side current mismatch) and from the active inductor's own threshold,
+so a tighter figure needs larger devices on the load nodes, whose capacitance the top of
+the tuning range cannot afford. The case stays in ``signoff/pending`` with the figure of
+attempt 1. Gain and rejection hold in every sample.
+
 Known limits
 ------------
 These were found while designing and are not fixed yet.
@@ -357,9 +387,8 @@ These were found while designing and are not fixed yet.
 - An off bank switch carries VDD plus the load-node swing across its gate oxide, 1.644 V
   at fast_wcs and 1.638 V at fast_cold with one tone whose peak equals two tones of
   -20 dBm, against the 1.65 V of the kit's rating (``doc/crossings.rst``).
-- Under mismatch at ss, bcs passives, -40 C and 1.08 V the active inductor runs up to
-  28 % above its replica in 30 samples (ac), because it takes about two thirds of the
-  input pair's per-side current mismatch.
+- Under mismatch at ss, bcs passives, -40 C and 1.08 V the worse active inductor runs
+  -5.7 to +24.7 % from its replica in 30 samples (ac), beyond the 15 % held at the corners.
 - The input device keeps only 6 mV above saturation in the worst of 30 mismatch samples at
   ss, bcs passives, -40 C and 1.08 V.
 - The plan's 0.8 V follower gate is not reachable at 0.6 mA; the gate sits at 0.92 to
