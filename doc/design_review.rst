@@ -243,7 +243,8 @@ in the failing cases are theirs, on the schematic.
      - serious
      - An integrating servo in the bias cell compares a copy of one trim with a reference
        and sets the pair current, so the trims sit at 88 to 93 uA at every corner and both
-       extreme crossings.
+       extreme crossings. The set point is now 75 uA (74 to 78 uA), which keeps the trim
+       0.11 V above saturation at ff, 85 C, 1.08 V.
      - project rows ``trim_current`` (at least 50 uA) and ``trim_saturation`` (at least
        0.1 V); ``ac`` at ``slow_bcs`` in the crossings
    * - L2
@@ -281,10 +282,12 @@ in the failing cases are theirs, on the schematic.
        205 uA against 150 uA, mostly from the pair's own per-side mismatch, of which the
        active inductor takes 0.64 in the differential mode.
      - moderate
-     - Not fixed. The ``active_inductor_match`` row is held at the four corners only. Over
-       30 samples at ``slow_bcs`` the active inductor runs -1.9 to +27.6 % from its replica
-       (ac), while gain (17.07 to 17.22 dB) and rejection (22.4 to 22.6 dB) hold. The case
-       stands in ``signoff/pending``.
+     - Not fixed. The ``active_inductor_match`` row is held at the four corners only, now
+       on the worse side. Over 30 samples at ``slow_bcs`` the worse active inductor runs
+       -5.7 to +24.7 % from its replica (ac, after the trim servo was set to 75 uA), while
+       gain (17.05 to 17.20 dB) and rejection (22.4 to 22.6 dB) hold. Three attempts are
+       recorded in the design note "Active inductor under mismatch at ss, bcs, -40 C,
+       1.08 V", and the case stands in ``signoff/pending``.
      - ``gain_mismatch`` and ``rejection_mismatch`` rows at tt
    * - L7
      - The least load-node conductance read 0.88 mS at slow_cold and 0.72 mS at ff, wcs
