@@ -35,7 +35,7 @@ IIP3 rows are judged on it.
 | lna_load | `cells/lna_load.spice` | PMOS active inductors, load resistors to VDD, degenerated CMFB trims, cross-coupled PMOS pair |
 | lna_bank | `cells/lna_bank.spice` | 5-bit binary cap_cmim bank with NMOS switches, per-bit inverters and bias lines |
 | lna_follower | `cells/lna_follower.spice` | AC-coupled feedback source followers |
-| lna_bias | `cells/lna_bias.spice` | mirror from the 50 uA bench current, the replicas for every bias, and the servo that holds the trim current through the pair bias |
+| lna_bias | `cells/lna_bias.spice` | mirror from the 50 uA bench current, the replicas for every bias, the servo that holds the trim current through the pair bias, and the power-down clamps on `en` |
 | lna_core | `cells/lna_core.spice` | the four core blocks with the CMFB and follower loops on pin pairs |
 | lna_top | `cells/lna_top.spice` | core and bias, loop pin pairs joined |
 
@@ -175,6 +175,8 @@ at one corner is run with `signoff sim signoff/baw_lna.toml BENCH --corner tt`.
 | loops | deck `bench/loops.sp` | CMFB and follower phase margins from Tian probes, least load-node conductance without the resonator, CMFB output headroom |
 | power | deck `bench/power.sp` | supply power from a transient |
 | startup | deck `bench/startup.sp` | settling of every bias and common-mode level after a supply ramp |
+| powerdown | deck `bench/powerdown.sp` | VDD current with `en` at 0 V, the worse of codes 0 and 31, with `ibias` off and left on |
+| wakeup | deck `bench/wakeup.sp` | its own centre search, then the time from `en` rising to centre gain within 0.5 dB of its settled value |
 | stress | command `bench/stress.py`, design runs only | largest terminal voltages of the bank switches, the followers and the sinks at the largest in-band test level |
 | tran | command `bench/tran.py` | whole-circuit transient with a tone at centre, gain from the output spectrum |
 | model | command `bench/model.py` | the model's parameters from the core without its resonator, the follower and bank blocks, the noise bench and the compression bench at the same corner; then the model's two-tone IIP3 at two levels with the slope, its centre gain against the core's (`gain_error_db`) and its NF beside the transistors' |
