@@ -198,6 +198,8 @@ wrdata nodes.txt {" ".join(columns[node] for node in nodes)}
         if window is None:
             worst.append(None)
             margins.append(None)
+            drifts.append(None)
+            rails.append(None)
             continue
         found = least_margin(cut(window), LIMITS_V)
         worst.append(found)

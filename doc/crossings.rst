@@ -43,11 +43,10 @@ there once, outside CI. They are corners of ``bench/design.toml``.
 The record below comes from ``make crossings`` run on 2026-12-21 (the benches ac, noise,
 loops, startup, stress, follower_p1db and bank_tune through ``signoff sim bench/design.toml
 BENCH --corner fast_hot_low,sf,fs,slow_bcs,fast_wcs --samples 0``). The ac, noise, loops
-and startup runs were made on the extracted core and the final bias cell. The stress run
-was made on the extracted core with the bias cell as it stood before its cascode gate was
-changed to follow the trim servo, and it also covers fast_cold. follower_p1db and
-bank_tune are block benches on the follower and bank schematics with ideal bias, so the
-bias cell does not enter them.
+and startup runs were made on the extracted core and the final bias cell. The stress record
+under "Device voltages" comes from a later run of its own, which also covers fast_cold.
+follower_p1db and bank_tune are block benches on the follower and bank schematics with
+ideal bias, so the bias cell does not enter them.
 
 Rows at the crossings
 ---------------------
@@ -171,78 +170,137 @@ Every row holds at every crossing but one project row. At fast_hot_low the CMFB 
 Device voltages
 ---------------
 
-The ``stress`` bench applies one tone at centre whose peak equals that of two tones of
--20 dBm (the specification's IIP3 figure), so -14 dBm available, and reads the largest
-magnitude of each terminal difference over the last 20 ns of a 320 ns transient. The
-kit's SG13G2 Process Specification (Rev. 1.2, sections 2.1 to 2.3) heads its thin-oxide
-NMOS and PMOS tables with VGS of at most 1.65 V at 125 C, and gives a drain breakdown of
-at least 2.0 V for a 10 um by 0.13 um NMOS.
+The ``stress`` bench finds the largest in-band input at which every MOS of the core stays
+within the kit's ratings, enabled. The kit's SG13G2 Process Specification (Rev. 1.2,
+sections 2.1 to 2.3) heads its thin-oxide NMOS, PMOS and isolated NMOS tables with VGS of
+at most 1.65 V at 125 C, and gives a drain breakdown (BVDSS) of at least 2.0 V for a 10 um
+by 0.13 um NMOS. The bench holds the gate-source, gate-drain and gate-body voltage of each
+device to 1.65 V and its drain-source voltage to 2.0 V, and the worst device at a step is
+the one with the least margin to its own limit.
+
+It reads all 44 MOS of the core's schematic: the input pair and cascodes, the CMFB
+amplifier, the active inductors, trims and cross-coupled pair, the bank switches with
+their inverters, and the followers and sinks. Before the transient the bench matches
+that list against every MOS finger of the extracted netlist by its nets, both ways, and
+stops if a device is left over on either side. The devices of ``lna_bias`` are not read.
+Instead every bias line into the core must stay within 0.1 V of the rails, so no
+difference inside the bias cell can exceed VDD + 0.2 V. The least distance of a line from
+a rail is printed as ``bias_rail_v``.
+
+The tone sits at the centre frequency of the centre code, from the same AC search as the
+other benches. As in the ``compression`` bench, the resonator is replaced by its impedance
+at that frequency, so a step of 1/40 of the RF period serves. One transient steps the
+tone from -20 to 0 dBm of available power in 1 dB steps, 80 ns at the first level and 40
+ns at each after it, with a 1 ns ramp between them. The largest magnitude of each terminal
+difference is read over the last 10 ns of each step. The largest safe level is the step
+below the first one at which a device passes its rating, and a step that the transient
+did not reach is reported as not reached (``next_reached = 0``), never as safe. A tone of
+L dBm peaks as two equal tones of L - 6.02 dBm each, so -14 dBm is the envelope peak of
+two -20 dBm tones. ``drift_v`` is the change of the worst device's voltage from the 10 ns
+before the window to the window itself.
+
+We checked the timing once at fast_wcs, with the bench's code run outside signoff on the
+header and netlist of that corner's run, with 150 ns at the first level and 100 ns at
+each after it (2026-12-21, 43 CPU-minutes). There the worst voltage 30 to 40 ns after a
+step lies 0.4 to 0.6 mV above its settled value from -16 to -13 dBm, 1.6 mV above it at
+-10 dBm and at most 8 mV above it up to -2 dBm. At -1 and 0 dBm it lies 4 and 11 mV below,
+where the CMFB output sits within 0.12 V of ground and the bias is still moving. The
+same run read 1.6423 V on the off switches at -14 dBm, and the former single-level bench
+(the real resonator, 150 steps a period, 320 ns) read 1.642 V at fast_wcs with its tone
+of -13.98 dBm (``signoff sim bench/design.toml stress --corner fast_wcs --samples 0`` at
+the parent commit, 2026-12-21, 15 CPU-minutes), so the resonator's equivalent changes
+this figure by less than 1 mV.
+
+The record below comes from ``signoff sim bench/design.toml stress --corner
+fast_cold,fast_wcs --samples 0 -j 2``, then ``--corner fast_hot_low,sf`` and ``--corner
+fs,slow_bcs``, on 2026-12-21, on the extracted core with the schematic bias cell. The
+three runs took 32, 35 and 36 CPU-minutes for their two corners.
 
 .. list-table::
    :header-rows: 1
 
-   * - Device and voltage (V)
-     - fast_hot_low
-     - sf
-     - fs
-     - slow_bcs
-     - fast_wcs
-     - fast_cold
-   * - bank switch, gate-source
-     - 1.377
-     - 1.526
-     - 1.538
-     - 1.377
-     - 1.644
-     - 1.637
-   * - bank switch, gate-drain
-     - 1.377
-     - 1.525
-     - 1.538
-     - 1.378
-     - 1.644
-     - 1.638
-   * - bank switch, drain-source
-     - 0.591
-     - 0.647
-     - 0.672
-     - 0.591
-     - 0.644
-     - 0.632
-   * - follower, gate-source
-     - 0.587
-     - 0.687
-     - 0.639
-     - 0.716
-     - 0.648
-     - 0.632
-   * - follower, drain-source
-     - 0.779
-     - 0.955
-     - 0.951
-     - 0.943
-     - 0.921
-     - 1.060
-   * - sink, gate-source
-     - 0.581
-     - 0.697
-     - 0.645
-     - 0.734
-     - 0.652
-     - 0.646
-   * - sink, drain-source
-     - 0.608
-     - 0.653
-     - 0.667
-     - 0.567
-     - 0.712
-     - 0.653
+   * - Corner
+     - Supply
+     - Largest safe level
+     - Worst device there
+     - Next step
+     - Worst device there
+     - Drift
+   * - fast_cold
+     - 1.32 V
+     - -14 dBm
+     - switch4 gate-drain, 1.638 V
+     - -13 dBm
+     - switch4 gate-drain, 1.666 V
+     - 0.3 mV
+   * - fast_wcs
+     - 1.32 V
+     - -14 dBm
+     - switch4 gate-source, 1.643 V
+     - -13 dBm
+     - switch4 gate-drain, 1.671 V
+     - 0.1 mV
+   * - sf
+     - 1.2 V
+     - -9 dBm
+     - switch4 gate-source, 1.647 V
+     - -8 dBm
+     - switch4 gate-source, 1.664 V
+     - 0.9 mV
+   * - fs
+     - 1.2 V
+     - -10 dBm
+     - switch4 gate-source, 1.647 V
+     - -9 dBm
+     - switch4 gate-source, 1.669 V
+     - 0.1 mV
+   * - fast_hot_low
+     - 1.08 V
+     - 0 dBm
+     - switch3 gate-source, 1.647 V
+     - not reached
+     -
+     - 2.3 mV
+   * - slow_bcs
+     - 1.08 V
+     - 0 dBm
+     - switch4 gate-drain, 1.631 V
+     - not reached
+     -
+     - 1.2 mV
 
-Every device stays under the rating. The off bank switches come closest: their gate sits
-at 0 V while both plates of the switch sit at VDD through the bias lines, so the gate
-oxide carries VDD plus the load-node swing. At 1.32 V that is 1.644 V at fast_wcs and
-1.638 V at fast_cold, 6 to 12 mV under 1.65 V at the largest test level. The followers
-and sinks stay under 1.1 V.
+The off bank switches limit at every corner. Their gate sits at 0 V while both ends of the
+channel sit at VDD through the bias lines, so the gate oxide carries VDD plus the swing of
+the load node. In the check run at fast_wcs that swing is 0.32 V at -14 dBm, 0.43 V at -10
+dBm and 0.59 V at 0 dBm, and the next device is the follower, whose gate-body voltage is
+1.34 V at -14 dBm and 1.58 V at 0 dBm. Every other device keeps more margin than the
+follower up to 0 dBm. At fast_hot_low and slow_bcs no step failed, and the top step is 2.7
+and 19 mV inside the rating. In the check run the 40 ns reading at 0 dBm lay 11 mV under
+the settled value, so we read the fast_hot_low limit as about 0 dBm, not as a pass with
+room.
+
+A lower channel bias for the off switches
+-----------------------------------------
+
+Every 0.1 V taken off an off switch's channel bias buys 0.1 V of load-node swing, which at
+fast_wcs is about 4 dB near -12 dBm and more above it, because the swing is compressing.
+Reaching -10 dBm there needs the off level at 1.22 V or less, and 0 dBm needs 1.06 V or
+less. Half of VDD would keep the switch off at the negative peak up to about 0.6 V of
+swing (its gate-source voltage stays below zero) and leave the follower as the limit.
+
+The simplest way inside ``lna_bank`` is a second rhigh line from each switch node to
+ground, of the bias line's size, which puts an off channel at about half of VDD. We tried
+that on the bench side, with those ten resistors added to the extracted core's switch nodes
+and an AC run at code 0 (2026-12-21). The off channels sat at 0.53 V at 1.08 V, and the
+top of the tuning range fell by 0.36 MHz at both corners tried, from 2453.49 to 2453.13 MHz
+at fast_hot_low and from 2453.24 to 2452.88 MHz at slow_hot, against the 2452 MHz goal,
+with 0.17 dB less gain at code 0. The corner headers were written in signoff's form for
+this study, and the fast_hot_low one matched signoff's own. The divider also draws VDD over
+about 200 kohm on each line whose bit is off, up to 66 uA at code 0 and 1.32 V, and it
+keeps drawing that with the IP powered down, where the plan allows at most 1 uA in all,
+because the bank has no power-down input. A bias that draws no current needs a line from
+``lna_bias`` into the bank, which is a new port of the drawn core. Neither is a small
+change, so the bank is unchanged and the enabled limit stays at -14 dBm.
 
 Block benches
 -------------

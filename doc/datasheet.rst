@@ -443,6 +443,70 @@ folder, ready for a ``.model`` card of ``lna_baw``. The model's ports are ``in_p
 ``in_n`` at the port plane (the board side of the gate coils, behind a 2 x 50 ohm source)
 and ``out_p`` and ``out_n``, which it drives as ideal sources.
 
+Largest input
+-------------
+
+The largest input that the IP survives is set by the ratings of its thin-oxide devices.
+The SG13G2 Process Specification (Rev. 1.2, sections 2.1 to 2.3) heads its thin-oxide
+NMOS, PMOS and isolated NMOS tables with VGS of at most 1.65 V at 125 C, and gives a drain
+breakdown (BVDSS) of at least 2.0 V for a 10 um by 0.13 um NMOS. We hold the gate-source,
+gate-drain and gate-body voltage of every MOS in ``lna_core`` to 1.65 V and its
+drain-source voltage to 2.0 V.
+
+Enabled, every device stays within these ratings up to **-14 dBm** of available power in
+one tone at the centre frequency, the worst over the corners run. Two equal tones peak at
+twice the amplitude of one, so this is also the envelope peak of two tones of -20 dBm
+each. At -13 dBm the off bank switches pass 1.65 V at fast_cold and fast_wcs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 42
+
+   * - Corner
+     - Supply
+     - Largest safe level
+     - Limiting device at that level
+   * - fast_cold
+     - 1.32 V
+     - -14 dBm
+     - bank switch, gate-drain 1.638 V
+   * - fast_wcs
+     - 1.32 V
+     - -14 dBm
+     - bank switch, gate-source 1.643 V
+   * - sf
+     - 1.2 V
+     - -9 dBm
+     - bank switch, gate-source 1.647 V
+   * - fs
+     - 1.2 V
+     - -10 dBm
+     - bank switch, gate-source 1.647 V
+   * - fast_hot_low
+     - 1.08 V
+     - 0 dBm, the top step
+     - bank switch, gate-source 1.647 V
+   * - slow_bcs
+     - 1.08 V
+     - 0 dBm, the top step
+     - bank switch, gate-drain 1.631 V
+
+The off bank switches are the worst device at every corner run. Their gate sits at 0 V
+while both ends of their channel sit at VDD through the bias lines, so the gate oxide
+carries VDD plus the swing of the load node, and the limit follows the supply. In a check
+run at fast_wcs the followers' gate-body voltage came next (1.34 V at -14 dBm, 1.58 V at
+0 dBm), and every other device kept more margin than the followers.
+
+These levels come from the ``stress`` bench, run through ``signoff sim bench/design.toml
+stress --samples 0 -j 2`` at fast_cold and at the five crossings on 2026-12-21, on the
+extracted core with ``lna_bias`` as its schematic. The bench steps one tone at centre from
+-20 to 0 dBm in 1 dB steps, so a level is resolved to 1 dB. At fast_hot_low and slow_bcs
+no step up to 0 dBm failed. The top step at fast_hot_low is only 2.7 mV inside the rating,
+so its limit is about 0 dBm. The sign-off corners tt, slow_cold and slow_hot were not run.
+Their supply is 1.2 V or 1.08 V, and at the crossings a lower supply gave a higher limit.
+The method, its checks and the figures at the step above each limit are in the section
+"Device voltages" of ``doc/crossings.rst``.
+
 Curves
 ------
 
