@@ -206,10 +206,11 @@ at slow_hot. Its findings were about what the drawn core would do to the figures
      - No bench printed device voltages, so an off bank switch near the oxide rating could
        pass unseen.
      - minor
-     - The ``stress`` bench prints the largest gate-source, gate-drain, drain-source and
-       gate-body voltage of the bank switches, the followers and the sinks with one tone at
-       centre whose peak equals two tones of -20 dBm. The record is in ``doc/crossings.rst``.
-     - ``make crossings``
+     - The ``stress`` bench steps one tone at centre from -20 to 0 dBm and holds every MOS
+       of the core to the kit's ratings (gate differences to 1.65 V, drain-source to
+       2.0 V), and prints the largest level at which all of them stay inside. The record is
+       in ``doc/crossings.rst``.
+     - ``make crossings``; ``stress`` at fast_cold
    * - C8
      - Supply power was 4.75 mW at tt against a budget near 4 mW.
      - minor
