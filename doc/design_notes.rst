@@ -377,6 +377,21 @@ so a tighter figure needs larger devices on the load nodes, whose capacitance th
 the tuning range cannot afford. The case stays in ``signoff/pending`` with the figure of
 attempt 1. Gain and rejection hold in every sample.
 
+Largest enabled input at the off bank switches
+----------------------------------------------
+An off bank switch has its gate at 0 V and both ends of its channel at VDD through the bias
+lines, so its gate oxide carries VDD plus the load-node swing. The ``stress`` staircase
+found every device of the core within the kit's ratings up to -14 dBm (one tone at centre)
+at fast_cold and fast_wcs, where VDD is 1.32 V, and the off switches pass 1.65 V at
+-13 dBm (``doc/crossings.rst``). That is under the -10 dBm that a BLE receiver may see.
+A lower channel bias for the off switches would raise it: at fast_wcs -10 dBm needs the
+off level at 1.22 V or less. A resistive divider from each switch node to ground, tried on
+the extracted core in the bench, set the off channels near 0.53 V and cost 0.36 MHz at the
+top of the range and 0.17 dB of gain, but it draws up to 66 uA at code 0 and 1.32 V, also
+in power-down, against the 1 uA budget there. A bias that draws no current needs a new
+line into the drawn core, so the bank is unchanged for now and the datasheet states the
+-14 dBm limit.
+
 Known limits
 ------------
 These were found while designing and are not fixed yet.
@@ -384,9 +399,8 @@ These were found while designing and are not fixed yet.
 - The bank adds 0.31 to 0.79 mS per side at code 31 (0.11 to 0.23 mS at the centre
   codes), well above the 0.1 mS that would keep its loss small. A wider switch lowers the
   loss but adds fixed capacitance at code 0, which pulls the top of the range down.
-- An off bank switch carries VDD plus the load-node swing across its gate oxide, 1.644 V
-  at fast_wcs and 1.638 V at fast_cold with one tone whose peak equals two tones of
-  -20 dBm, against the 1.65 V of the kit's rating (``doc/crossings.rst``).
+- An off bank switch carries VDD plus the load-node swing across its gate oxide, which
+  limits the enabled input to -14 dBm at fast_cold and fast_wcs (``doc/crossings.rst``).
 - Under mismatch at ss, bcs passives, -40 C and 1.08 V the worse active inductor runs
   -5.7 to +24.7 % from its replica in 30 samples (ac), beyond the 15 % held at the corners.
 - The input device keeps only 6 mV above saturation in the worst of 30 mismatch samples at
