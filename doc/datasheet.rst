@@ -48,6 +48,10 @@ Pins of ``lna_top``:
    * - b0 to b4
      - in
      - tuning code, b4 the MSB, each bit at 0 V or VDD (code 0 gives the highest frequency)
+   * - en
+     - in
+     - enable, static, VDD for normal operation and 0 V for power-down (the testbenches drive it
+       through 10 kohm)
    * - ibias
      - in
      - 50 uA reference current into the pin
@@ -95,6 +99,8 @@ Operating conditions
      - 200 fF per side
    * - Tuning code
      - static, 0 V or VDD on every bit (the testbenches drive each bit through 10 kohm)
+   * - Enable
+     - static, 0 V or VDD on ``en``
    * - Supply power
      - 4.48 mW at tt, so 3.7 mA from 1.2 V
 
@@ -443,6 +449,187 @@ folder, ready for a ``.model`` card of ``lna_baw``. The model's ports are ``in_p
 ``in_n`` at the port plane (the board side of the gate coils, behind a 2 x 50 ohm source)
 and ``out_p`` and ``out_n``, which it drives as ideal sources.
 
+Power-down
+----------
+
+With ``en`` at 0 V the IP draws only leakage. Switches in ``lna_bias`` clamp the ``ibias``
+pin to ground, pull ``vbp`` and ``cmc`` to VDD and pull ``vg``, ``vcas``, ``vgf`` and
+``vsink`` to ground. Every current source, the CMFB amplifier, the trims, the input pair,
+the cascodes, the followers and the sinks are then off, and the load nodes rise to VDD
+through the load resistors, so there is no DC across the resonator. The switches sit on
+bias lines only, and the RF path carries no new device. Their off-state leakage into the
+enabled lines is 0.23 nA or less per switch at slow_hot (an operating point,
+2026-12-21), against the 2.9 uA reference on the servo's integrator, the most sensitive
+of those lines. The ``ac``, ``noise``, ``loops``, ``power`` and ``startup`` benches were
+run with the switches at tt and slow_hot (``signoff sim signoff/baw_lna.toml BENCH
+--corner tt,slow_hot``, 2026-12-21, on the design with the earlier 90 uA trim) and
+compared with the results table of that design, and for ``loops``, and for ``ac`` and
+``startup`` at slow_hot, with the same benches run without the switches. The CMFB loop's
+phase margin fell by 0.04 degrees and its unity-gain frequency by 0.02 MHz at both
+corners, and at slow_hot the trim current rose by 0.005 uA and the start-up by 0.04 ns. No other figure moved by more than a unit in its
+fourth digit.
+
+The servo's integrating capacitor is discharged in power-down rather than held, so a
+wake-up repeats the start-up from a supply ramp and does not depend on how long the IP was
+off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10 11 11 11 8
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Unit
+   * - Supply current powered down, ``ibias`` off
+     - at most 1000
+     - 18.9
+     - 0.6
+     - 37.9
+     - 32.1
+     - nA
+   * - Supply current powered down, ``ibias`` left on
+     -
+     - 22.1
+     - 0.6
+     - 50.0
+     - 32.5
+     - nA
+   * - ``ibias`` pin voltage powered down, reference left on
+     -
+     - 16.7
+     - 20.1
+     - 23.7
+     - 13.3
+     - mV
+   * - Wake-up, ``en`` rising to centre gain within 0.5 dB of its settled value
+     - at most 1000
+     - 198
+     - 249
+     - 211
+     - 194
+     - ns
+   * - Centre code of the wake-up run
+     -
+     - 8
+     - 12
+     - 4
+     - 15
+     -
+   * - Settled gain of the wake-up run
+     -
+     - 17.6
+     - 17.6
+     - 17.9
+     - 17.0
+     - dB
+
+The currents are the worse of codes 0 and 31, taken from a transient with ``en`` at 0 V
+(``signoff sim signoff/baw_lna.toml powerdown --corner tt,slow_cold,slow_hot,fast_cold``,
+2026-12-21). The supply current with ``ibias`` left on is the IP's own, without the 50 uA
+that the clamp sinks from the reference to ground. At ff, 85 C and 1.32 V, which no corner
+above combines, the same bench read 650 nA with ``ibias`` off and 734 nA with it left on
+(``signoff sim bench/design.toml powerdown --corner fast_hot_low --at vdd=1.32``,
+2026-12-21), so the leakage grows fast with temperature at the fast corner.
+
+The wake-up figures come from ``signoff sim signoff/baw_lna.toml wakeup --corner
+tt,slow_cold,slow_hot,fast_cold`` (2026-12-21), on the extracted core. The bench finds the
+centre code with ``en`` at VDD, then starts a transient from the powered-down operating
+point with a -50 dBm tone at centre and raises ``en`` after 2 ns, with the supply and
+``ibias`` on. The gain from the input port to the output is read in windows of 10 RF
+periods, and the wake-up time ends with the last window that lies more than 0.5 dB from the
+gain of the run's last 100 ns. The run covers 1.1 us, so the settled gain is taken well
+after the slowest wake-up. Note that the resonator's own envelope, with the 7.5 MHz
+passband, is part of the wake-up as well as the bias.
+
+The bench runs at 10 time steps per RF period to keep it short. On the design with the
+earlier 90 uA trim the same bench read 194 ns at tt at 10 steps, 189 ns at 20 and 184 ns
+at 100 steps per period (2026-12-21), so the coarse step reads the wake-up about 6 % long.
+Its settled gain agrees with the AC centre gain within 0.001 dB at every corner.
+
+Sequencing
+~~~~~~~~~~
+
+- ``ibias`` may stay on while the IP is powered down. The clamp then sinks the 50 uA
+  reference to ground with the pin near 20 mV, and the IP's own supply current stays at the
+  leakage above. If the reference is fed from the same supply, the supply carries the
+  50 uA as well.
+- Bring ``ibias`` up before ``en``, or together with it. The wake-up figure above was taken
+  with the reference already on. A reference that arrives after ``en`` adds its own
+  settling, which has not been simulated.
+- Pull ``en`` low before the reference is turned off. A reference removed with ``en`` high
+  leaves the bias lines unclamped and the servo capacitor charged, and a start from that
+  state has not been simulated.
+- At power-up ``en`` may rise with the supply. The ``startup`` bench ramps the supply,
+  ``ibias``, ``en`` and the code bits together.
+
+Largest input
+-------------
+
+The largest input that the IP survives is set by the ratings of its thin-oxide devices.
+The SG13G2 Process Specification (Rev. 1.2, sections 2.1 to 2.3) heads its thin-oxide
+NMOS, PMOS and isolated NMOS tables with VGS of at most 1.65 V at 125 C, and gives a drain
+breakdown (BVDSS) of at least 2.0 V for a 10 um by 0.13 um NMOS. We hold the gate-source,
+gate-drain and gate-body voltage of every MOS in ``lna_core`` to 1.65 V and its
+drain-source voltage to 2.0 V.
+
+Enabled, every device stays within these ratings up to **-14 dBm** of available power in
+one tone at the centre frequency, the worst over the corners run. Two equal tones peak at
+twice the amplitude of one, so this is also the envelope peak of two tones of -20 dBm
+each. At -13 dBm the off bank switches pass 1.65 V at fast_cold and fast_wcs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 42
+
+   * - Corner
+     - Supply
+     - Largest safe level
+     - Limiting device at that level
+   * - fast_cold
+     - 1.32 V
+     - -14 dBm
+     - bank switch, gate-drain 1.638 V
+   * - fast_wcs
+     - 1.32 V
+     - -14 dBm
+     - bank switch, gate-source 1.643 V
+   * - sf
+     - 1.2 V
+     - -9 dBm
+     - bank switch, gate-source 1.647 V
+   * - fs
+     - 1.2 V
+     - -10 dBm
+     - bank switch, gate-source 1.647 V
+   * - fast_hot_low
+     - 1.08 V
+     - 0 dBm, the top step
+     - bank switch, gate-source 1.647 V
+   * - slow_bcs
+     - 1.08 V
+     - 0 dBm, the top step
+     - bank switch, gate-drain 1.631 V
+
+The off bank switches are the worst device at every corner run. Their gate sits at 0 V
+while both ends of their channel sit at VDD through the bias lines, so the gate oxide
+carries VDD plus the swing of the load node, and the limit follows the supply. In a check
+run at fast_wcs the followers' gate-body voltage came next (1.34 V at -14 dBm, 1.58 V at
+0 dBm), and every other device kept more margin than the followers.
+
+These levels come from the ``stress`` bench, run through ``signoff sim bench/design.toml
+stress --samples 0 -j 2`` at fast_cold and at the five crossings on 2026-12-21, on the
+extracted core with ``lna_bias`` as its schematic. The bench steps one tone at centre from
+-20 to 0 dBm in 1 dB steps, so a level is resolved to 1 dB. At fast_hot_low and slow_bcs
+no step up to 0 dBm failed. The top step at fast_hot_low is only 2.7 mV inside the rating,
+so its limit is about 0 dBm. The sign-off corners tt, slow_cold and slow_hot were not run.
+Their supply is 1.2 V or 1.08 V, and at the crossings a lower supply gave a higher limit.
+The method, its checks and the figures at the step above each limit are in the section
+"Device voltages" of ``doc/crossings.rst``.
+
 Curves
 ------
 
@@ -564,7 +751,7 @@ a scaled replica of the active inductor.
 The active inductor itself carries only about 160 uA at gm/ID 13 (gm 1.65 to 2.0 mS, near
 the thesis's 1.7 mS at a fifth of its current). A 730 ohm resistor to VDD on each side
 carries most of the pair current and sets the loss at the peak, and a small PMOS trim
-takes the rest, held near 90 uA by a servo in ``lna_bias``. Even so the stack is tight. On
+takes the rest, held near 75 uA by a servo in ``lna_bias``. Even so the stack is tight. On
 the extracted core at slow_cold the input device keeps 0.028 V above its saturation
 voltage and the cascode 0.111 V (design notes, "Input device out of saturation at ss, bcs,
 -40 C, 1.08 V"). The load is now a large part of the noise. At tt the ``noise`` bench

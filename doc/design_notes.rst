@@ -319,6 +319,80 @@ at tt (and 13.6 dB of gain in ac), where the intact one reads -1.9 dBm. In the c
 CI run of 2026-12-21 the fault read -19.4 to -22.6 dBm over the four corners, below the
 -20 dBm of the ``iip3`` row at three of them, and signoff counted it caught.
 
+Trim saturation at ff, 85 C, 1.08 V
+-----------------------------------
+At the crossing ff, 85 C, 1.08 V the active inductor's VSG is smallest, so the load common
+mode sits highest, and the trim at 90 uA kept only 82 mV between its source-drain voltage
+and its saturation voltage, against the 0.1 V that ``trim_saturation`` holds at the
+sign-off corners. The trim's overdrive and its degeneration drop both fall with its
+current, so the servo's reference is now 2.9 uA in place of 3.4 uA, and the trims settle
+at 74 to 78 uA. At fast_hot_low the trim now keeps 0.111 V (ac, 2026-12-21). Every row
+holds at the four corners and at sf, fs, slow_bcs and fast_wcs (ac, noise, loops and
+startup at the corners, ac at the crossings). The cost is on the active inductor at
+fast_cold, which moved from -11.8 to -13.5 % of its replica, because ``cmc`` rises with the
+smaller trim VSG, while at slow_cold it moved from +11.9 to +9.0 %. NF moved by 0.03 dB at
+most.
+
+Wake-up transient at a coarse step
+----------------------------------
+The wake-up bench needs a tone at centre in a transient of the whole circuit over about
+1 us, and at 100 steps per RF period a 700 ns run cost about 20 CPU-minutes at tt. At a
+fixed step the trapezoidal rule answers a tone at f as the circuit would at
+f·tan(π/N)/(π/N) for N steps a period, 0.8 % (20 MHz) high at 20 steps, so the bench sets
+its tone low by that factor. The first runs at 20 steps still read the settled gain 1.8 dB
+under the AC centre gain at tt and slow_hot, because the step control shortened about a
+tenth of the steps and the correction holds only at a fixed step. With ``trtol=1000``
+every step stays at the set one, and the settled gain agrees with AC within 0.003 dB even
+at 10 steps a period. At tt the bench then read a wake-up of 194 ns at 10 steps, 189 ns at
+20 and 184 ns at 100 (ngspice on the bench's deck with only the step count changed,
+2026-12-21), because a coarse step slows the resonator's envelope slightly. The bench runs
+at 10 steps a period, so it reads about 6 % long.
+
+Active inductor under mismatch at ss, bcs, -40 C, 1.08 V
+-------------------------------------------------------
+The ``active_inductor_match`` row holds the active inductor within 15 % of its scaled
+replica at the four corners. Under mismatch at ss, bcs passives, -40 C and 1.08 V it does
+not: 30 samples of the first extracted core read -1.9 to +27.6 % on the p side. The ac
+bench now reads both sides and holds the worse one to the row, because the n side can be
+the worse (on the schematic at slow_bcs, 30 samples, the p side read -16.7 to +23.7 % and
+the n side -25.7 to +30.8 %). The bench copy that reads each active inductor draws its
+own mismatch, but on the schematic it read the same spread as the device itself (sigma
+9.4 against 9.0 %), so the spread is the circuit's. Its common-mode part (sigma 6.6 %)
+and its differential part (7.2 %) are about equal. Three attempts were made, each with
+``signoff sim bench/design.toml ac --corner slow_bcs --samples 30`` on 2026-12-21.
+
+1. The trim servo at 75 uA instead of 90 uA (note above) moved the nominal error at
+   slow_bcs from +10.4 to +7.7 %. On the extracted core the worse side now reads -5.7 to
+   +24.7 %. This change is kept.
+2. A replica of four times the area (13.3 um at 100 uA) on an uncommitted copy of the bias
+   cell cut the replica's own spread from 3.6 to 2.7 uA (sigma), and the error read -2.1
+   to +24.0 % on the p side, for 0.09 mW more. It was not kept.
+3. A CMFB amplifier of four times the area (pair 40 um by 0.4 um, mirror 10 um by 2 um) on
+   an uncommitted copy of the input cell read -25.4 to +27.0 % on the schematic against
+   -25.7 to +30.8 %, while the gain fell by 0.4 dB and the CMFB margin at fast_cold from
+   71 to 55 degrees (loops). It was not kept.
+
+The differential part comes from the input pair (the active inductor takes about two
+thirds of its per-side current mismatch) and from the active inductor's own threshold,
+so a tighter figure needs larger devices on the load nodes, whose capacitance the top of
+the tuning range cannot afford. The case stays in ``signoff/pending`` with the figure of
+attempt 1. Gain and rejection hold in every sample.
+
+Largest enabled input at the off bank switches
+----------------------------------------------
+An off bank switch has its gate at 0 V and both ends of its channel at VDD through the bias
+lines, so its gate oxide carries VDD plus the load-node swing. The ``stress`` staircase
+found every device of the core within the kit's ratings up to -14 dBm (one tone at centre)
+at fast_cold and fast_wcs, where VDD is 1.32 V, and the off switches pass 1.65 V at
+-13 dBm (``doc/crossings.rst``). That is under the -10 dBm that a BLE receiver may see.
+A lower channel bias for the off switches would raise it: at fast_wcs -10 dBm needs the
+off level at 1.22 V or less. A resistive divider from each switch node to ground, tried on
+the extracted core in the bench, set the off channels near 0.53 V and cost 0.36 MHz at the
+top of the range and 0.17 dB of gain, but it draws up to 66 uA at code 0 and 1.32 V, also
+in power-down, against the 1 uA budget there. A bias that draws no current needs a new
+line into the drawn core, so the bank is unchanged for now and the datasheet states the
+-14 dBm limit.
+
 Run time of the sign-off benches
 --------------------------------
 
@@ -498,14 +572,10 @@ These were found while designing and are not fixed yet.
 - The bank adds 0.31 to 0.79 mS per side at code 31 (0.11 to 0.23 mS at the centre
   codes), well above the 0.1 mS that would keep its loss small. A wider switch lowers the
   loss but adds fixed capacitance at code 0, which pulls the top of the range down.
-- An off bank switch carries VDD plus the load-node swing across its gate oxide, 1.644 V
-  at fast_wcs and 1.638 V at fast_cold with one tone whose peak equals two tones of
-  -20 dBm, against the 1.65 V of the kit's rating (``doc/crossings.rst``).
-- At the crossing ff, 85 C, 1.08 V the CMFB trim keeps 0.082 V above saturation, under
-  the 0.1 V that the sign-off corners hold.
-- Under mismatch at ss, bcs passives, -40 C and 1.08 V the active inductor runs up to
-  28 % above its replica in 30 samples (ac), because it takes about two thirds of the
-  input pair's per-side current mismatch.
+- An off bank switch carries VDD plus the load-node swing across its gate oxide, which
+  limits the enabled input to -14 dBm at fast_cold and fast_wcs (``doc/crossings.rst``).
+- Under mismatch at ss, bcs passives, -40 C and 1.08 V the worse active inductor runs
+  -5.7 to +24.7 % from its replica in 30 samples (ac), beyond the 15 % held at the corners.
 - The input device keeps only 6 mV above saturation in the worst of 30 mismatch samples at
   ss, bcs passives, -40 C and 1.08 V.
 - The plan's 0.8 V follower gate is not reachable at 0.6 mA; the gate sits at 0.92 to
