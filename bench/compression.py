@@ -22,10 +22,11 @@ WORKERS = 2
 # angle of c), from -40 to -18 dBm 1.8 % larger, the compression at -9 dBm differs by
 # 0.005 dB and the device margins by 2 mV at most. G0 itself reads 0.01 dB and 1.2 degrees
 # under the reference, the trapezoidal rule's phase error at 40 steps, which every level
-# shares. The bias settles with a tail near 40 ns, and the cubic IIP3 falls by a further
-# 0.1 dB at 60 ns and 0.23 dB at 40 ns. At 30 steps a period G0 loses another degree and
-# the cubic IIP3 moves by 0.007 dB against 40 steps (tt, levels -40 to -23 dBm).
-SETTLE_S = 80e-9
+# shares. The bias settles with a tail near 40 ns. Against 80 ns the cubic IIP3 reads
+# 0.10 dB lower at 60 ns and 0.23 dB lower at 40 ns, and at 30 steps a period it moves by
+# 0.007 dB against 40 while G0 loses another degree (tt, levels -40 to -23 dBm). We take
+# 60 ns and 30 steps for the run time, about 0.25 dB under the settled cubic IIP3.
+SETTLE_S = 60e-9
 STEPS_PER_PERIOD = 30
 
 EXTRA_BELOW_DB = (5.0, 10.0, 15.0)
