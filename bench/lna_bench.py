@@ -6,6 +6,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from lnameas.raw import read_raw_ascii  # noqa: E402
 from lnameas.runner import SimulationError, run_deck  # noqa: E402
 from lnameas.wrdata import read_wrdata  # noqa: E402
 
@@ -68,17 +69,34 @@ def centre_search(env, folder=None):
     folder = pathlib.Path(folder or env["folder"]) / "search"
     points = int(round((SEARCH_STOP_HZ - SEARCH_START_HZ) / SEARCH_STEP_HZ)) + 1
 
-    # A reset re-reads the whole extracted netlist, so the code bits are altered in place,
-    # and noopiter skips the direct Newton iteration, which failed at every code before gmin
-    # stepping. The gains agree with alterparam and reset within 1e-8 dB (all codes, slow_hot).
+    def bits(code):
+        return [f"alter vcode{bit} dc = {env['vdd'] * ((code >> bit) & 1):.12g}" for bit in range(5)]
+
+    # The operating points, not the AC points, set the cost here. Found from scratch, each
+    # code took 300 to 500 Newton iterations of gmin stepping, so one operating point at the
+    # middle code seeds every code as a nodeset, and a code converges in about 15. The code
+    # bits are altered in place, because a reset re-reads the whole extracted netlist.
+    start = folder / "start"
+    body = ".option noopiter\n" + control("set filetype=ascii\n" + "\n".join(bits(len(CODES) // 2))
+                                         + "\nop\nwrite op.raw all")
+    run_deck(deck(env, "LNA operating point that seeds the centre search", body), start)
+    plots = read_raw_ascii(start / "op.raw")
+    if len(plots) != 1:
+        raise BenchError(f"{start / 'op.raw'} holds {len(plots)} plots, not one operating point")
+    (vectors,) = plots.values()
+    nodesets = [f".nodeset {name}={float(value[0].real):.9g}" for name, value in vectors.items()
+                if name.startswith("v(") and "#" not in name]
+    if not nodesets:
+        raise BenchError(f"{start / 'op.raw'} holds no node voltage")
+
     steps = []
     for code in CODES:
-        steps += [f"alter vcode{bit} dc = {env['vdd'] * ((code >> bit) & 1):.12g}" for bit in range(5)]
+        steps += bits(code)
         steps += [f"ac lin {points} {SEARCH_START_HZ} {SEARCH_STOP_HZ}",
                   "let gain = (v(out_p)-v(out_n))/(v(port_p)-v(port_n))",
                   f"wrdata gain_{code}.txt gain",
                   "destroy all"]
-    body = ".option noopiter\n" + control("save out_p out_n port_p port_n\n" + "\n".join(steps))
+    body = "\n".join(nodesets) + "\n" + control("save out_p out_n port_p port_n\n" + "\n".join(steps))
     run_deck(deck(env, "LNA centre search over the 32 codes", body), folder)
     responses = {}
     for code in CODES:
