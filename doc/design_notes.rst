@@ -72,7 +72,7 @@ At 150 steps per RF period the trapezoidal rule reads the bench resonator alone 
 about 775) 0.22 dB low against AC. The resonator check therefore uses 300 steps per
 period. The whole-circuit transient, at a loaded Q near 300, agreed with AC within
 0.04 dB at 150 steps. It now runs at 120 steps for its run time and agrees within
-0.12 dB (see the note on run time below).
+0.12 to 0.17 dB over the corners (see the note on run time below).
 
 Follower in an isolated well
 ----------------------------
@@ -399,9 +399,10 @@ Run time of the sign-off benches
 signoff stops a bench command after 30 minutes, and CI has to finish on a two-core machine
 inside 7200 s, so ``.ci/run`` must stay under 10000 CPU-seconds. Timed with
 ``/usr/bin/time -f "%U %S %e" signoff sim signoff/baw_lna.toml BENCH --corner CORNER
---samples 0`` on 2026-12-21, ``tran`` took 905 CPU-seconds at tt and ``model`` 828 at tt
-and 891 at slow_hot. At slow_hot the transient of ``tran`` alone took 1200 CPU-seconds (its
-deck run in ngspice outside signoff, without the centre search). There were three causes.
+--samples 0`` on 2026-12-21, before the power-down cells were added, ``tran`` took 905
+CPU-seconds at tt and ``model`` 828 at tt and 891 at slow_hot. At slow_hot the transient of
+``tran`` alone took 1200 CPU-seconds (its deck run in ngspice outside signoff, without the
+centre search). There were three causes.
 
 - ``tran`` simulated 300 ns of settling and a 200 ns window at 150 steps per RF period,
   184000 time points at about 4.5 ms each.
@@ -411,37 +412,48 @@ deck run in ngspice outside signoff, without the centre search). There were thre
   leave saturation).
 - Every command bench starts with the centre search, 32 codes of 561 AC points. The AC
   points cost little (0.2 s a code). A ``reset`` re-read the extracted netlist for each
-  code (0.8 s), and the direct Newton iteration of each operating point failed, at every
-  code, before gmin stepping took over (another 0.8 s), so a search took 60 to 70 s.
-  ``ac`` runs it in each of its 30 mismatch samples as well.
+  code (0.8 s), and each operating point was found from scratch, a direct Newton
+  iteration that failed at every code and then 300 to 500 iterations of gmin stepping, so
+  a search took 60 to 70 s. ``ac`` runs it in each of its 30 mismatch samples as well.
 
 The fixes are these.
 
-- The centre search alters the five code-bit sources in place and sets ``noopiter``, so
-  each code goes straight to gmin stepping without a reset. At slow_hot every code's gain
-  agreed with the old search within 1e-8 dB, and ``ac`` printed the same figures at tt and
-  slow_hot. A coarse and a fine pass of AC points would not have helped, since every AC
-  sweep solves its operating point again.
-- ``tran`` settles for 200 ns and reads a 20 ns window at 120 steps per period, with KLU.
-  The output envelope rises with a time constant of 42 ns at tt and slow_hot and 49 ns at
-  slow_cold. Against the 500 ns record at 150 steps it is 0.05 dB short of its final value
-  at 200 ns and 0.003 dB at 300 ns, at tt and at slow_hot. At N steps per period the
-  trapezoidal rule also makes a tone at f see the circuit's response at about
-  f (1 + (pi/N)^2 / 3). On the AC response of the centre code that costs 0.03 to 0.04 dB
-  at 150 steps, nearly all of the agreement figure before, and 0.08 to 0.11 dB at 120.
-  ``tran_ac_error_db`` now reads 0.115, 0.171, 0.115 and 0.124 dB at tt, slow_cold,
-  slow_hot and fast_cold, against 0.037 to 0.048 dB in the clean-clone CI run of
-  2026-12-21 and the 0.3 dB of its row. The bench also prints ``envelope_change_db``, the
-  gain of the window's second half over its first (0.009 to 0.016 dB).
+- The centre search finds one operating point at the middle code by gmin stepping and
+  gives it to every code as nodesets, and it alters the five code-bit sources in place
+  instead of a reset. A code then converges in about 15 Newton iterations. Over all codes
+  the gains agree with the old search within 4e-7 dB (tt, slow_hot and a mismatch sample
+  at tt), and ``ac`` printed the same figures. A coarse and a fine pass of AC points would
+  not have helped, since every AC sweep solves its operating point again.
+- ``tran`` settles for 200 ns and reads a 20 ns window at 120 steps per period, with KLU,
+  which was about a fifth faster than the default solver on a 15 ns piece. The output
+  envelope rises with a time constant of 42 ns at tt and slow_hot and 49 ns at slow_cold.
+  Against the 500 ns record at 150 steps it is 0.05 dB short of its final value at 200 ns
+  and 0.003 dB at 300 ns, at tt and at slow_hot. At N steps per period the trapezoidal
+  rule also makes a tone at f see the circuit's response at about f (1 + (pi/N)^2 / 3).
+  On the AC response of the centre code that costs 0.03 to 0.04 dB at 150 steps, nearly
+  all of the agreement figure before, and 0.08 to 0.11 dB at 120. ``tran_ac_error_db``
+  read 0.115, 0.171, 0.115 and 0.124 dB at tt, slow_cold, slow_hot and fast_cold, against
+  0.037 to 0.048 dB in the clean-clone CI run of 2026-12-21 and the 0.3 dB of its row. The
+  bench also prints ``envelope_change_db``, the gain of the window's second half over its
+  first (0.009 to 0.016 dB).
 - ``model`` runs the compression levels two at a time from the lowest and stops at the
   first level whose gain has left the weak range of the cubic fit, so the fit uses exactly
   the levels of the whole sweep. A level that the cubic predicts past that range runs by
   itself. At tt and fast_cold that is six levels, at the slow corners five, and with the
-  planted sink fault five (-40 and -33 dBm, then the three levels below them), where the
-  model still reads -20.6 dBm at tt. The level runs use KLU, which read the same gains as the default
-  solver within 3e-10, and 30 steps per period in place of 40, which moved the cubic IIP3
-  by 0.007 dB at tt. The record figures of the higher levels now come from the
-  ``compression`` bench alone, a design run.
+  planted sink fault five (-40 and -33 dBm, then the three levels below them). The level
+  runs use KLU, which read the same gains as the default solver within 3e-10, 30 steps
+  per period in place of 40 and 60 ns of settling in place of 80. The steps moved the
+  cubic IIP3 by 0.007 dB at tt. The shorter settling reads it 0.10 dB lower, and the
+  model's ``iip3_dbm`` at tt went from -1.639 to -1.745 dBm on the circuit with the
+  power-down cells, on the safe side of the settled value. With the sink fault the model
+  still reads -20.5 dBm at tt, under the -20 dBm of ``iip3``. The record figures of the
+  higher levels now come from the ``compression`` bench alone, a design run.
+
+The figures after are from the same command on this branch on 2026-12-21, on the circuit
+with the power-down cells. At tt, ``tran`` and ``model`` were timed with a first form of
+the new search that went straight to gmin stepping and took about 15 s longer. At slow_cold
+and fast_cold they were timed only before the power-down cells were added, with 80 ns of
+compression settling, and ``tran`` at tt then took 382 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -450,120 +462,113 @@ The fixes are these.
      - Corner
      - Before (CPU-s)
      - After (CPU-s)
-     - Figures after
    * - ac
      - tt
      - 64
-     - 42
-     - the same
+     - 35
    * - ac
      - slow_hot
      - 65
      - 34
-     - the same
-   * - noise
-     - tt
-     - 65
-     - 46
-     - the same
-   * - sparam
-     - tt
-     - 119
-     - 141
-     - the same
    * - tran
      - tt
      - 905
-     - 382
-     - ``tran_ac_error_db`` 0.037 before, 0.115 after
+     - 371
    * - tran
      - slow_hot
      - 1200 (transient alone)
-     - 335
-     - ``tran_ac_error_db`` 0.036 before, 0.115 after
+     - 319
+   * - tran
+     - slow_cold, fast_cold
+     - not timed
+     - 317, 299
    * - model
      - tt
      - 828
-     - 358
-     - ``iip3_dbm`` -1.868 before, -1.874 after
+     - 328
    * - model
      - slow_hot
      - 891
-     - 315
-     - ``iip3_dbm`` -5.363 before, -5.366 after
-   * - tran
-     - slow_cold
-     - not timed
-     - 317
-     - ``tran_ac_error_db`` 0.171
-   * - tran
-     - fast_cold
-     - not timed
-     - 299
-     - ``tran_ac_error_db`` 0.124
+     - 268
    * - model
-     - slow_cold
+     - slow_cold, fast_cold
      - not timed
-     - 371
-     - ``iip3_dbm`` -5.451 (-5.454 in CI before)
-   * - model
-     - fast_cold
+     - 371, 375 (80 ns)
+   * - model with the sink fault
+     - tt
      - not timed
-     - 375
-     - ``iip3_dbm`` -0.512 (-0.495 in CI before)
+     - 289
 
-The "after" figures are from the same command on this branch, the same day, and the CI
-figures from the clean-clone CI run of 2026-12-21. The
-machine was shared, with a load average of 3 to 8, and identical decks took up to twice
-as long in one run as in another. ``sparam`` spent 34 s on its centre search against 59 s
-before, but its other decks, unchanged, ran 104 s against 58 s.
+The machine was shared, with a load average of 3 to 15, and identical decks took up to
+twice as long in one run as in another (the ``sparam`` bench's decks after its search,
+58 s in one run and 104 s in another).
 
-From these figures a whole ``.ci/run`` comes to about 7400 CPU-seconds.
+From these figures a whole ``.ci/run`` comes to about 8800 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Runs
+     - CPU-s each
      - CPU-s
    * - ``ac`` (four corners, 30 samples at tt, the CMFB fault at four corners)
      - 38
-     - 1600
+     - 35
+     - 1330
    * - ``ac`` of signoff/lna_core.toml
      - 4
-     - 170
-   * - ``noise``, ``sparam``, ``loops`` at four corners, ``power`` at tt
+     - 35
+     - 140
+   * - ``noise``, ``sparam`` and ``loops`` at four corners, ``power`` at tt
      - 13
+     - 46, 141, 20, 22
      - 850
    * - ``startup`` at four corners
      - 4
+     - 187
      - 750
+   * - ``powerdown`` at four corners and with its fault
+     - 8
+     - 13
+     - 110
+   * - ``wakeup`` at four corners
+     - 4
+     - 329
+     - 1320
    * - ``tran`` at four corners
      - 4
+     - 382
      - 1530
    * - ``model`` at four corners
      - 4
+     - 375
      - 1500
    * - ``model`` with the sink fault at four corners
      - 4
-     - 910
+     - 289
+     - 1160
    * - ``make gmid``, pytest, ``make layout``, drc, lvs and pex
+     -
      -
      - 60
 
-The counts follow signoff/baw_lna.toml and signoff/lna_core.toml. ``loops``, ``power`` and
-``startup`` are the tt figures before (20, 22 and 187 s), and each other bench is counted
-at the largest figure measured for it. The model fault was timed at tt only (227 s). ``make
-setup`` and the layout fault of signoff/lna_core.toml were not timed. By the same counts
-the figures before come to about 17000 CPU-seconds, with ``tran`` at 1265 (its slow_hot
-transient and a 65 s search) and the model fault, which was not timed before, taken as the
-model bench and its three extra levels (1070).
+The counts follow signoff/baw_lna.toml and signoff/lna_core.toml, and each bench is counted
+at the largest figure measured for it at any corner. ``noise`` and ``sparam`` are their
+figures at tt with the first, slower form of the new search and before the power-down
+cells, ``loops``, ``power`` and ``startup`` their figures at tt before, and ``powerdown``
+and ``wakeup`` were timed at tt with this branch. ``make setup`` and the layout fault of
+signoff/lna_core.toml were not timed. By the same counts the old benches came to about
+17000 CPU-seconds before the power-down rows, with ``tran`` at 1265 (its slow_hot transient
+and a 65 s search) and the model fault, not timed then, taken as the model bench and its
+three extra levels (1070).
 
-``make typical`` now runs its eight benches in one ``signoff sim`` call with
-``-j $(CORES)``, which defaults to the machine's cores. With ``make typical CORES=1`` it
-took 1157 CPU-seconds and 1026 s of wall time on 2026-12-21 (load average 3 to 5). With
-more cores the wall time falls towards that of the longest bench, ``tran`` at about 380 s,
-but that was not run here, since the machine was shared.
+``make typical`` now runs its ten benches in one ``signoff sim`` call with
+``-j $(CORES)``, which defaults to the machine's cores. ``make typical CORES=1`` took
+1590 CPU-seconds and 1493 s of wall time on 2026-12-21 under a load average of 10 to 15,
+with signoff running some benches side by side even at one core. With eight free cores the
+wall time should fall towards that of the longest bench, ``tran``, but that was not run
+here, since the machine was shared.
 
 Known limits
 ------------
