@@ -182,10 +182,15 @@ wrdata nodes.txt {" ".join(columns[node] for node in nodes)}
     time = data["time"].real
     waves = {node: data[columns[node]].real for node in nodes}
     waves["0"] = np.zeros(len(time))
+    # The state is read on the first step, before the large levels pull the bias lines about.
     low, high = state.vcas_v
-    vcas = waves[name("vcas")]
+    first = step_windows(time, ends, WINDOW_S)[0]
+    if first is None:
+        raise BenchError("the transient did not reach the end of the first step")
+    vcas = waves[name("vcas")][first]
     if not (low < vcas.min() and vcas.max() < high):
-        raise BenchError(f"vcas spans {vcas.min():.3f} to {vcas.max():.3f} V, outside {low} to {high} V for this state")
+        raise BenchError(f"vcas spans {vcas.min():.3f} to {vcas.max():.3f} V on the first step, outside {low} to "
+                         f"{high} V for this state")
 
     def cut(window):
         return {device: dict(zip(TERMINALS, (waves[node][window] for node in nets)))
@@ -208,14 +213,18 @@ wrdata nodes.txt {" ".join(columns[node] for node in nodes)}
         drifts.append(abs(found.volts - earlier))
         rails.append(min(min(waves[line][window].min(), env["vdd"] - waves[line][window].max()) for line in bias))
 
+    # Above the first step at which a bias line leaves the rails by more than BIAS_RAIL_V the
+    # bias cell's devices would have to be read, so the staircase counts as not reached there.
+    beyond = next((index for index, rail in enumerate(rails) if rail is not None and rail < -BIAS_RAIL_V), None)
+    if beyond is not None:
+        margins = margins[:beyond] + [None] * (len(margins) - beyond)
     safe, above = largest_safe(state.levels_dbm, margins)
     if safe is None:
+        if beyond == 0:
+            raise BenchError("a bias line leaves the rails already at the first step")
         raise BenchError(f"the lowest level, {state.levels_dbm[0]:g} dBm, already exceeds the rating "
                          f"({worst[0].device} {worst[0].pair} {worst[0].volts:.3f} V)")
     last = safe if above is None else above
-    if min(rails[:last + 1]) < -BIAS_RAIL_V:
-        raise BenchError(f"a bias line goes {-min(rails[:last + 1]):.3f} V beyond a rail, so the bias cell's devices "
-                         "must be read")
 
     figure("centre_code", centre.code)
     figure("centre_mhz", frequency / 1e6)
@@ -224,6 +233,8 @@ wrdata nodes.txt {" ".join(columns[node] for node in nodes)}
     figure("safe_margin_v", worst[safe].margin_v)
     if above is None:
         figure("next_reached", 0)
+        if beyond is not None:
+            figure("rail_limited_dbm", state.levels_dbm[beyond])
     else:
         figure("next_reached", 1)
         figure("next_dbm", state.levels_dbm[above])
