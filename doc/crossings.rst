@@ -347,6 +347,59 @@ because the bank has no power-down input. A bias that draws no current needs a l
 ``lna_bias`` into the bank, which is a new port of the drawn core. Neither is a small
 change, so the bank is unchanged and the enabled limit stays at -14 dBm.
 
+Powered down
+~~~~~~~~~~~~
+
+The same staircase runs with ``en`` at 0 V through ``stress_off`` (``python3
+bench/stress.py --state powered_down``), from -10 to +12 dBm in 1 dB steps, with the centre
+code of the enabled search. The bench first checks on the lowest step that ``vcas`` sits
+within 0.1 V of ground, so a state that did not power down fails. A bias line that left the
+rails by more than 0.1 V would end the staircase as not reached, and none did below the
+limits found (``bias_rail_v``). The run was ``signoff sim bench/design.toml stress_off
+--corner fast_cold,fast_wcs,fs,sf,fast_hot_low,slow_bcs --samples 0 -j 6`` on 2026-12-21,
+on the extracted core with the power-down switches of ``lna_bias``. It took 9143
+CPU-seconds for the six corners on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest safe level
+     - Limiting device there
+     - Next step
+   * - fast_cold
+     - +7 dBm
+     - follower, gate-drain 1.612 V
+     - +8 dBm, 1.751 V
+   * - fast_wcs
+     - +7 dBm
+     - follower, gate-drain 1.647 V
+     - +8 dBm, 1.787 V
+   * - fs
+     - +7 dBm
+     - follower, gate-drain 1.557 V
+     - +8 dBm, 1.703 V
+   * - sf
+     - +8 dBm
+     - follower, gate-drain 1.590 V
+     - +9 dBm, 1.751 V
+   * - fast_hot_low
+     - +7 dBm
+     - follower, gate-drain 1.545 V
+     - +8 dBm, 1.674 V
+   * - slow_bcs
+     - +8 dBm
+     - input device, gate-source 1.621 V
+     - +9 dBm, 1.804 V
+
+With the IP off the follower's drain sits at VDD through its drain resistor while its
+AC-coupled gate follows the load node, so the follower's gate-drain oxide limits first at
+most corners. At slow_bcs the input device's gate-source voltage, about 1.8 times the
+source EMF with the pair off, comes first. At fast_wcs the margin at +7 dBm is only 3 mV,
+within the 18 mV that the worst device still moved over the last steps (``drift_v``), so
++7 dBm is the limit there only to that accuracy. The sign-off corners tt, slow_cold and
+slow_hot were not run powered down.
+
 Block benches
 -------------
 

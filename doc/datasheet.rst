@@ -630,6 +630,16 @@ Their supply is 1.2 V or 1.08 V, and at the crossings a lower supply gave a high
 The method, its checks and the figures at the step above each limit are in the section
 "Device voltages" of ``doc/crossings.rst``.
 
+Powered down, the largest safe input is **+7 dBm** in one tone at the centre frequency,
+the worst over the same six corners (``stress_off``, ``signoff sim bench/design.toml
+stress_off --samples 0`` at fast_cold and the five crossings, 2026-12-21). A transmitter
+sharing the antenna can drive the input while the IP is off. With the IP off the
+follower's drain sits at VDD while its gate follows the load node, so the follower's
+gate-drain oxide reaches 1.65 V first, at +8 dBm at four of the corners. At slow_bcs the
+input device's gate-source voltage comes first, at +9 dBm. At fast_wcs the margin at
++7 dBm is only 3 mV, so treat +7 dBm as the limit to about 1 dB. The sign-off corners tt,
+slow_cold and slow_hot were not run powered down.
+
 Curves
 ------
 

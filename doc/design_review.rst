@@ -349,3 +349,16 @@ points and a linear fit of the load. The failing cases and figures are the revie
        are not drawn yet, so this holds as the IP stands; when they are drawn, the macro
        gets a configuration of its own for its flat extraction.
      - ``loops`` at every corner in ``signoff run signoff/baw_lna.toml``
+   * - F5
+     - The stress record read 1.644 V on an off bank switch at fast_wcs with two -20 dBm
+       tones, against the kit's 1.65 V rating, and a -10 dBm input would give about 1.7 V.
+     - serious
+     - The ``stress`` bench now steps the input level and finds the largest at which every
+       MOS of the core stays within the kit's ratings. Enabled that is -14 dBm at fast_cold
+       and fast_wcs (the off bank switches), and powered down +7 dBm (the followers'
+       gate-drain oxide). Both are in the datasheet. A lower channel bias for the off
+       switches was studied and not built, because a divider draws up to 66 uA, also in
+       power-down, and a bias without current needs a new line into the drawn core
+       (design note "Largest enabled input at the off bank switches").
+     - ``stress`` and ``stress_off`` at fast_cold and the five crossings, outside CI
+       (``doc/crossings.rst``)
