@@ -10,7 +10,7 @@ BENCHES := ac noise sparam loops power startup powerdown wakeup tran model
 DESIGN := bench/design.toml
 SIGNOFF_CORNERS := tt,slow_cold,slow_hot,fast_cold
 CROSSINGS := fast_hot_low,sf,fs,slow_bcs,fast_wcs
-CROSSING_BENCHES := ac noise loops startup stress follower_p1db bank_tune
+CROSSING_BENCHES := ac noise loops startup stress stress_off follower_p1db bank_tune
 MODEL := build/model/lna_baw.osdi
 
 .PHONY: setup model gmid typical test pytest signoff twotone crossings clean layout layout-png
