@@ -346,7 +346,13 @@ the same corner:
 The model then runs a two-tone transient with tones 400 kHz apart around centre at -35 and
 -29 dBm of available power a tone. The ``iip3`` rows read the lower level. The figures
 below are from ``signoff sim signoff/baw_lna.toml model`` at each corner on 2026-12-21, on
-the extracted core.
+the extracted core, with the model bench as it then stood. It has since been shortened to
+fit the CI budget (design notes, "Run time of the sign-off benches"). It now stops the
+compression levels where the weak range of the cubic ends and settles each for 60 ns,
+which reads the IIP3 about 0.1 dB lower, and it no longer prints the 1 dB compression
+point or the levels at which the follower and the sink leave saturation. Those come from
+the ``compression`` bench alone, a design run. The current ``iip3`` figures are in the
+README's results table.
 
 .. list-table::
    :header-rows: 1

@@ -84,8 +84,10 @@ schematic of the first transistor cut, except in R1, R3 and R7, whose figures ar
    * - R8
      - Gear integration reads a Q of 1000 several dB low in a transient.
      - moderate
-     - Trapezoidal rule and 150 steps per RF period in the RF transients. The start-up
-       deck, which applies no tone, uses gear.
+     - Trapezoidal rule in the RF transients, at 120 steps per RF period in the tran bench
+       (150 before the run-time cut). The start-up deck, which applies no tone, uses gear.
+       The wake-up deck runs at a fixed 10 steps a period with its tone corrected for the
+       rule's frequency shift, and compares the gain only with its own settled value.
      - ``tests/test_bvd.py`` (module transient against its AC peak within 0.2 dB, at 300
        steps per period); tran bench prints ``tran_ac_error_db``, held under 0.3 dB by the
        project row ``tran_ac_agreement``

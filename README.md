@@ -148,7 +148,7 @@ scikit-rf and pytest from PyPI, and `make plots` adds matplotlib to it.
 
 | Command | What it does |
 |---|---|
-| `make typical` | set-up, then every bench at the typical corner through `signoff sim`, with its table in `build/signoff/baw_lna.sim.BENCH/spec/table.md`, and last one table of every figure at tt in the form of the results table |
+| `make typical` | set-up, then every bench at the typical corner through `signoff sim`, in one `signoff sim` call that shares the machine's cores (`CORES=N` to limit it), with its table in `build/signoff/baw_lna.typical/spec/table.md`, and last one table of every figure at tt in the form of the results table |
 | `make test` | set-up, the gm/ID tables, the measurement tests (pytest), the layout, and `signoff run` on each configuration in `signoff/` |
 | `make model` | the Verilog-A model compiled by OpenVAF, `build/model/lna_baw.osdi`, which every simulation loads |
 | `make layout` | the drawn core, `build/gds/lna_core.gds`, from `layout/lna_core.py` |
@@ -179,8 +179,8 @@ at one corner is run with `signoff sim signoff/baw_lna.toml BENCH --corner tt`.
 | wakeup | deck `bench/wakeup.sp` | its own centre search, then the time from `en` rising to centre gain within 0.5 dB of its settled value |
 | stress | command `bench/stress.py`, design runs only | largest terminal voltages of the bank switches, the followers and the sinks at the largest in-band test level |
 | tran | command `bench/tran.py` | whole-circuit transient with a tone at centre, gain from the output spectrum |
-| model | command `bench/model.py` | the model's parameters from the core without its resonator, the follower and bank blocks, the noise bench and the compression bench at the same corner; then the model's two-tone IIP3 at two levels with the slope, its centre gain against the core's (`gain_error_db`) and its NF beside the transistors' |
-| compression | command `bench/compression.py`, design runs only (the model bench runs it at every corner) | one tone at centre stepped through the level with the resonator replaced by its centre impedance; cubic from the complex change of gain, the gain-only cubic beside it, P1dB, the follower's own P1dB and the levels at which the follower and the sink leave saturation |
+| model | command `bench/model.py` | the model's parameters from the core without its resonator, the follower and bank blocks, the noise bench and the compression levels up to the end of the cubic's weak range at the same corner; then the model's two-tone IIP3 at two levels with the slope, its centre gain against the core's (`gain_error_db`) and its NF beside the transistors' |
+| compression | command `bench/compression.py`, design runs only (the model bench runs its lower levels at every corner) | one tone at centre stepped through the level with the resonator replaced by its centre impedance; cubic from the complex change of gain, the gain-only cubic beside it, P1dB, the follower's own P1dB and the levels at which the follower and the sink leave saturation |
 | twotone | command `bench/twotone.py`, design runs only | two-tone IIP3 of the transistor circuit at two levels 6 dB apart, with the slope of the products |
 | tuning | command `bench/tuning.py`, design runs only | gain of every code over the search band and each code's peak, as data files for the datasheet |
 | noise_curve | command `bench/noise_curve.py`, design runs only | NF from `.noise` over centre ±15 MHz at the centre code, as a data file |
