@@ -102,7 +102,7 @@ Operating conditions
    * - Enable
      - static, 0 V or VDD on ``en``
    * - Supply power
-     - 4.48 mW at tt, so 3.7 mA from 1.2 V
+     - 4.42 mW at tt, so 3.7 mA from 1.2 V
 
 The results are given at four corners that span these ranges:
 
@@ -209,15 +209,15 @@ listed above. Each limit is the specification's.
    * - Voltage gain at centre, input port to output
      - at least 15
      - 17.6
-     - 17.7
+     - 17.6
      - 17.9
-     - 17.1
+     - 17.0
      - dB
    * - Noise figure at centre
      - at most 7.5
      - 4.9
      - 4.2
-     - 5.7
+     - 5.8
      - 4.0
      - dB
    * - Image rejection, centre minus 21.4 MHz
@@ -245,36 +245,36 @@ listed above. Each limit is the specification's.
      - at least 2450
      - 2456.3
      - 2459.3
-     - 2453.2
+     - 2453.3
      - 2459.9
      - MHz
    * - S11 at centre, differential
      - at most -8
-     - -26.9
-     - -22.5
-     - -18.0
-     - -26.0
+     - -26.1
+     - -22.2
+     - -17.7
+     - -26.5
      - dB
    * - Supply power
      - at most 8
-     - 4.48
+     - 4.42
      -
      -
      -
      - mW
    * - Least Rollett K, 0.1 to 10 GHz
      - at least 1
-     - 62.9
-     - 100.2
-     - 54.0
-     - 75.5
+     - 63.3
+     - 101.3
+     - 54.5
+     - 75.7
      -
    * - CMFB phase margin
      - at least 45
-     - 73.4
-     - 85.5
-     - 79.4
-     - 71.1
+     - 72.8
+     - 84.8
+     - 77.1
+     - 70.5
      - deg
    * - Follower phase margin
      - at least 45
@@ -285,21 +285,21 @@ listed above. Each limit is the specification's.
      - deg
    * - Start-up after the supply ramp
      - at most 500
-     - 244
-     - 431
-     - 369
+     - 245
+     - 402
+     - 340
      - 181
      - ns
    * - Gain in a whole-circuit transient
      - at least 15
-     - 17.6
-     - 17.6
-     - 17.9
-     - 17.0
+     - 17.5
+     - 17.5
+     - 17.8
+     - 16.9
      - dB
    * - Gain, worst of 30 mismatch samples
      - at least 15
-     - 17.6
+     - 17.5
      -
      -
      -

@@ -92,40 +92,42 @@ on the extracted netlist.
 
 <!-- results table, written by tools/results_table.py -->
 
-Figures of `.ci/run` (`signoff run` on signoff/baw_lna.toml and signoff/lna_core.toml) on a clean clone, 2026-12-21; a mismatch row shows its worst of 30 samples, and the last column names the netlist that each figure was simulated on.
+Figures of `.ci/run` (`signoff run` on signoff/baw_lna.toml and signoff/lna_core.toml) on a clean clone, 2026-12-21; a mismatch row shows its worst of 30 samples, and the last column names the netlist that each figure was simulated on (a model row's figure comes from the Verilog-A model fitted on that netlist).
 
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|---|
-| gain | ≥ 15 | dB | 17.62 | 17.67 | 17.93 | 17.06 | schematic |
-| noise_figure | ≤ 7.5 | dB | 4.918 | 4.202 | 5.749 | 3.979 | schematic |
-| image_rejection | ≥ 12 | dB | 21.38 | 23.48 | 20.73 | 22.56 | schematic |
-| tuning_range | ≥ 11 | MHz | 17.61 | 18.63 | 18.41 | 16.68 | schematic |
-| tuning_low | ≤ 2450 | MHz | 2438.7 | 2440.6 | 2434.8 | 2443.2 | schematic |
-| tuning_high | ≥ 2450 | MHz | 2456.3 | 2459.3 | 2453.2 | 2459.9 | schematic |
-| s11 | ≤ -8 | dB | -26.91 | -22.53 | -17.96 | -26.05 | schematic |
-| iip3 | ≥ -20 | dBm | -1.867 | -5.454 | -5.363 | -0.4952 | schematic |
-| iip3_stretch | ≥ -15 (stretch) | dBm | -1.867 | -5.454 | -5.363 | -0.4952 | schematic |
-| noise_figure_stretch | ≤ 6 (stretch) | dB | 4.918 | 4.202 | 5.749 | 3.979 | schematic |
-| supply_power | ≤ 8 | mW | 4.475 |  |  |  | schematic |
-| rollett_k | ≥ 1 |  | 62.9 | 100.2 | 53.95 | 75.47 | schematic |
-| cmfb_phase_margin | ≥ 45 | deg | 73.39 | 85.52 | 79.38 | 71.05 | schematic |
-| follower_phase_margin | ≥ 45 | deg | 90.56 | 85.04 | 91.81 | 88.79 | schematic |
-| startup | ≤ 500 | ns | 244.4 | 431.4 | 369.3 | 181.4 | schematic |
-| function_typical | ≥ 15 | dB | 17.59 |  |  |  | schematic |
-| function | ≥ 15 | dB | 17.59 | 17.62 | 17.89 | 17.02 | schematic |
-| gain_mismatch | ≥ 15 | dB | 17.56 |  |  |  | schematic |
-| rejection_mismatch | ≥ 12 | dB | 21.26 |  |  |  | schematic |
-| model_agreement | ≤ 1 | dB | 0.116 | 0.1232 | 0.03308 | 0.2215 | schematic |
-| load_conductance | ≥ 0 | mS | 1.203 | 0.9597 | 1.171 | 1.213 | schematic |
-| cmfb_headroom | ≥ 0.1 | V | 0.4427 | 0.2725 | 0.2661 | 0.6253 | schematic |
-| active_inductor_current | ≥ 100 and ≤ 250 | uA | 159.5 | 166.1 | 165.8 | 153.6 | schematic |
-| active_inductor_match | ≥ -15 and ≤ 15 | % | -1.982 | 11.92 | 8.551 | -11.82 | schematic |
-| trim_current | ≥ 50 | uA | 91.49 | 91.74 | 93.24 | 90.36 | schematic |
-| trim_saturation | ≥ 0.1 | V | 0.2079 | 0.3345 | 0.2081 | 0.2191 | schematic |
-| follower_current | ≥ 400 and ≤ 850 | uA | 597.5 | 503.9 | 539 | 669.8 | schematic |
-| follower_bias_match | ≤ 1 | % | 0.0001674 | 0.0003969 | 0.0001855 | 0.0002986 | schematic |
-| tran_ac_agreement | ≤ 0.3 | dB | 0.03671 | 0.0482 | 0.03617 | 0.03933 | schematic |
-| core_gain | ≥ 15 | dB | 17.62 | 17.67 | 17.93 | 17.06 | layout |
+| gain | ≥ 15 | dB | 17.58 | 17.63 | 17.88 | 17.03 | extracted core, bias schematic |
+| noise_figure | ≤ 7.5 | dB | 4.945 | 4.22 | 5.781 | 3.998 | extracted core, bias schematic |
+| image_rejection | ≥ 12 | dB | 21.39 | 23.48 | 20.73 | 22.57 | extracted core, bias schematic |
+| tuning_range | ≥ 11 | MHz | 17.62 | 18.63 | 18.42 | 16.68 | extracted core, bias schematic |
+| tuning_low | ≤ 2450 | MHz | 2438.7 | 2440.6 | 2434.8 | 2443.2 | extracted core, bias schematic |
+| tuning_high | ≥ 2450 | MHz | 2456.3 | 2459.3 | 2453.3 | 2459.9 | extracted core, bias schematic |
+| s11 | ≤ -8 | dB | -26.07 | -22.2 | -17.68 | -26.52 | extracted core, bias schematic |
+| iip3 | ≥ -20 | dBm | -1.745 | -5.356 | -5.154 | -0.4532 | model fitted on extracted core, bias schematic |
+| iip3_stretch | ≥ -15 (stretch) | dBm | -1.745 | -5.356 | -5.154 | -0.4532 | model fitted on extracted core, bias schematic |
+| noise_figure_stretch | ≤ 6 (stretch) | dB | 4.945 | 4.22 | 5.781 | 3.998 | extracted core, bias schematic |
+| supply_power | ≤ 8 | mW | 4.42 |  |  |  | extracted core, bias schematic |
+| rollett_k | ≥ 1 |  | 63.25 | 101.3 | 54.46 | 75.73 | extracted core, bias schematic |
+| cmfb_phase_margin | ≥ 45 | deg | 72.76 | 84.85 | 77.13 | 70.54 | extracted core, bias schematic |
+| follower_phase_margin | ≥ 45 | deg | 90.57 | 85.05 | 91.82 | 88.79 | extracted core, bias schematic |
+| startup | ≤ 500 | ns | 244.7 | 402.2 | 340.3 | 181.3 | extracted core, bias schematic |
+| function_typical | ≥ 15 | dB | 17.47 |  |  |  | extracted core, bias schematic |
+| function | ≥ 15 | dB | 17.47 | 17.45 | 17.76 | 16.91 | extracted core, bias schematic |
+| gain_mismatch | ≥ 15 | dB | 17.52 |  |  |  | extracted core, bias schematic |
+| rejection_mismatch | ≥ 12 | dB | 21.26 |  |  |  | extracted core, bias schematic |
+| model_agreement | ≤ 1 | dB | 0.1111 | 0.1184 | 0.02746 | 0.2179 | model fitted on extracted core, bias schematic |
+| load_conductance | ≥ 0 | mS | 1.199 | 0.9565 | 1.166 | 1.21 | extracted core, bias schematic |
+| cmfb_headroom | ≥ 0.1 | V | 0.487 | 0.318 | 0.3169 | 0.6565 | extracted core, bias schematic |
+| active_inductor_current | ≥ 100 and ≤ 250 | uA | 156.1 | 161.7 | 161.5 | 150.6 | extracted core, bias schematic |
+| active_inductor_match | ≥ -15 and ≤ 15 | % | -4.1 | 8.962 | 5.704 | -13.55 | extracted core, bias schematic |
+| trim_current | ≥ 50 | uA | 75.73 | 74.62 | 76.85 | 75.01 | extracted core, bias schematic |
+| trim_saturation | ≥ 0.1 | V | 0.2379 | 0.3661 | 0.2416 | 0.2456 | extracted core, bias schematic |
+| follower_current | ≥ 400 and ≤ 850 | uA | 597.5 | 503.9 | 539 | 669.8 | extracted core, bias schematic |
+| follower_bias_match | ≤ 1 | % | 0.0001674 | 0.0003969 | 0.000371 | 0.0001493 | extracted core, bias schematic |
+| tran_ac_agreement | ≤ 0.3 | dB | 0.1153 | 0.1712 | 0.1156 | 0.1242 | extracted core, bias schematic |
+| off_current | ≤ 1 | uA | 0.01889 | 0.0006242 | 0.0379 | 0.03207 | extracted core, bias schematic |
+| wakeup | ≤ 1000 | ns | 198.4 | 249.1 | 211.1 | 194.2 | extracted core, bias schematic |
+| core_gain | ≥ 15 | dB | 17.58 | 17.63 | 17.88 | 17.03 | extracted core |
 
 <!-- end of results table -->
 
