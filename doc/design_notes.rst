@@ -503,7 +503,11 @@ The machine was shared, with a load average of 3 to 15, and identical decks took
 twice as long in one run as in another (the ``sparam`` bench's decks after its search,
 58 s in one run and 104 s in another).
 
-From these figures a whole ``.ci/run`` comes to about 8800 CPU-seconds.
+From these figures a whole ``.ci/run`` comes to about 8800 CPU-seconds. The clean-clone
+``.ci/run`` of 2026-12-21 on the final design measured 8233 CPU-seconds for its children
+(bash ``times``) and 1459 s of wall time on this 8-core machine, with nothing else running.
+An earlier clean-clone run, made beside 6 other ngspice processes, measured 9899
+CPU-seconds and 2661 s, so the margin under 10000 CPU-seconds is thin on a loaded machine.
 
 .. list-table::
    :header-rows: 1
