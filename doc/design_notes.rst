@@ -506,7 +506,7 @@ twice as long in one run as in another (the ``sparam`` bench's decks after its s
 From these figures a whole ``.ci/run`` comes to about 8800 CPU-seconds. The clean-clone
 ``.ci/run`` of 2026-12-21 on the final design measured 8233 CPU-seconds for its children
 (bash ``times``) and 1459 s of wall time on this 8-core machine, with nothing else running.
-An earlier clean-clone run, made beside 6 other ngspice processes, measured 9899
+An earlier clean-clone run of a slightly older commit, made beside 6 other ngspice processes, measured 9899
 CPU-seconds and 2661 s, so the margin under 10000 CPU-seconds is thin on a loaded machine.
 
 .. list-table::
