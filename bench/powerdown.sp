@@ -15,9 +15,11 @@ save vdd#branch ibias
 * codes 0 and 31, the reference off and then left on
 * The bench's reference is drawn from vdd, so its 50 uA is taken off the supply
 * current to leave the IP's own.
-let off_ua = 0
-let off_ibias_on_ua = 0
-let clamp_mv = 0
+* Each worst starts far below any reading, so a current of the wrong sign prints as
+* negative and fails its row rather than leaving a zero.
+let off_ua = -1e9
+let off_ibias_on_ua = -1e9
+let clamp_mv = -1e9
 foreach code 0 31
   alterparam en = 0
   alterparam code = $code
