@@ -7,15 +7,17 @@ from lna_bench import (centre_search, control, deck, environment, figure, inner,
 from lnameas.bias import farthest_from_zero
 from lnameas.centre import find_centre
 
-# The core's devices have no names in an extracted netlist, so its currents are read from
-# bench copies held at the same terminal voltages, or from the bench's own coils.
+# Devices have no names in an extracted netlist, so the currents of the core and of the
+# CM reference replica are read from bench copies held at the same terminal voltages, or
+# from the bench's own coils.
 COPY = "@n.xcopy_trim.nsg13_lv_pmos"
 INPUT_COPY = "@n.xcopy_input.nsg13_lv_nmos"
-REPLICA = "abs(@n.xdut.xbias.xmai_r.nsg13_lv_pmos[ids])"
+REPLICA = "abs(i(vcopy_reference))"
 
 
 def copies(env):
-    return (pmos_copy("copy_ai", "lna_load", "xmai_p", "x_p", "x_p")
+    return (pmos_copy("copy_reference", "lna_bias", "xmai_r", "xdut.vref", "xdut.vref")
+            + pmos_copy("copy_ai", "lna_load", "xmai_p", "x_p", "x_p")
             + pmos_copy("copy_ai_n", "lna_load", "xmai_n", "x_n", "x_n")
             + resistor_copy("copy_trim_source", "lna_load", "xrst_p", inner(env, "xload.st_p"))
             + pmos_copy("copy_trim", "lna_load", "xmtrim_p", "xdut.cmc", "x_p", inner(env, "xload.st_p"))

@@ -44,12 +44,13 @@ def deck(env, title, body, source=True, resonator=True):
         f".include {ROOT}/bench/env/lna_env.spice",
     ]
     # Cells that the configuration does not list (lna_bias in the drawn core's own run)
-    # come from their schematics.
-    listed = env["netlist"].read_text().lower()
-    for cell in ("lna_core", "lna_bias"):
-        if f".subckt {cell} " not in listed:
-            lines.append(f".include {ROOT}/cells/{cell}.spice")
-    lines.append(f".include {ROOT}/cells/lna_top.spice")
+    # come from their schematics. The macro's own run brings lna_top whole and flat.
+    if not flat_top(env):
+        listed = env["netlist"].read_text().lower()
+        for cell in ("lna_core", "lna_bias"):
+            if f".subckt {cell} " not in listed:
+                lines.append(f".include {ROOT}/cells/{cell}.spice")
+        lines.append(f".include {ROOT}/cells/lna_top.spice")
     lines.append(f".include {ROOT}/bench/env/lna_tb.spice")
     if source:
         lines.append(f".include {ROOT}/bench/env/lna_source.spice")
@@ -136,8 +137,16 @@ def extracted(env):
     return ".subckt lna_core " in text and ".subckt lna_input " not in text
 
 
+def flat_top(env):
+    """True where the whole macro comes as one flat extracted lna_top, whose core nets read xcore_xblock_net."""
+    text = env["netlist"].read_text().lower()
+    return ".subckt lna_top " in text and ".subckt lna_core " not in text
+
+
 def inner(env, path):
     """Bench name of a net inside the core, given as block.net (e.g. xfollower.xp.drain)."""
+    if flat_top(env):
+        return "xdut.xcore_" + path.replace(".", "_")
     return "xdut.xcore." + (path.replace(".", "_") if extracted(env) else path)
 
 
