@@ -169,6 +169,9 @@ def test_inner_names_follow_the_netlist():
     flat = {"netlist": FakeNetlist(EXTRACTED)}
     assert lna_bench.inner(schematic, "xfollower.xp.drain") == "xdut.xcore.xfollower.xp.drain"
     assert lna_bench.inner(flat, "xfollower.xp.drain") == "xdut.xcore.xfollower_xp_drain"
+    macro = {"netlist": FakeNetlist("* lna_top, extracted by Magic\n.subckt lna_top a b\nX0 a b rppd w=1u l=1u\n.ends\n")}
+    assert lna_bench.inner(macro, "xfollower.xp.drain") == "xdut.xcore_xfollower_xp_drain"
+    assert lna_bench.flat_top(macro) and not lna_bench.flat_top(flat) and not lna_bench.flat_top(schematic)
 
 
 def test_copies_take_the_cell_sizes():
