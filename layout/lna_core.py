@@ -97,10 +97,12 @@ def draw(layout):
 
     # port labels in the top cell
     pins = [input_pins, load_pins, bank_pins, follower_pins]
+    ports = {}
     for port in PORTS:
         metal, box = next(shapes[0] for block in pins for net, shapes in block.items() if net == port)
         label(top, metal, port, box.center().x, box.center().y)
-    return top
+        ports[port] = (metal, box)
+    return top, ports
 
 
 if __name__ == "__main__":
