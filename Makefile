@@ -70,9 +70,10 @@ crossings: setup model
 	  cat build/crossings/$$bench.txt; \
 	done
 
-# drawn core, built from the layout script and never committed
+# drawn core and bias cell, built from the layout scripts and never committed
 layout:
 	$(PYTHON_EXE) layout/lna_core.py build/gds/lna_core.gds
+	$(PYTHON_EXE) layout/lna_bias.py build/gds/lna_bias.gds
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png

@@ -13,7 +13,6 @@ xmp_d pdiode pdiode vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=8.5p ad=8.5p ps=54
 * 1.2 kohm and 150 fF filter the diode's noise before it reaches the PMOS sources (0.9 GHz corner)
 xrbp pdiode vbp vss rppd w=0.5u l=2u
 xcbp vbp vdd cap_cmim w=10u l=10u
-xwp pdiode vss cparasitic c=5f
 
 * input replica, two 3.5 um fingers of the pair's 40, with its cascode
 * The 100 uA source feeds it and the servo sink below, which leaves it near 50 uA.
