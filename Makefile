@@ -13,7 +13,7 @@ CROSSINGS := fast_hot_low,sf,fs,slow_bcs,fast_wcs
 CROSSING_BENCHES := ac noise loops startup stress stress_off follower_p1db bank_tune
 MODEL := build/model/lna_baw.osdi
 
-.PHONY: setup model gmid typical test pytest signoff twotone crossings clean layout layout-png
+.PHONY: setup model gmid typical test pytest signoff twotone crossings clean layout layout-png abstract
 
 setup: $(VENV)/.installed
 
@@ -47,7 +47,7 @@ typical: setup model
 
 test: gmid pytest signoff
 
-pytest: setup
+pytest: setup abstract
 	python3 -m pytest -q tests
 
 signoff: setup model layout
@@ -70,13 +70,25 @@ crossings: setup model
 	  cat build/crossings/$$bench.txt; \
 	done
 
-# drawn core and bias cell, built from the layout scripts and never committed
+# drawn core, bias cell and macro, built from the layout scripts and never committed
 layout:
 	$(PYTHON_EXE) layout/lna_core.py build/gds/lna_core.gds
 	$(PYTHON_EXE) layout/lna_bias.py build/gds/lna_bias.gds
+	$(PYTHON_EXE) layout/lna_top.py build/gds/lna_top.gds
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png
+	$(PYTHON_EXE) tools/layout_png.py build/gds/lna_top.gds doc/lna_top_layout.png
+
+# macro abstract, written by Magic from the GDS and never committed
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+abstract: layout
+	mkdir -p build/lef
+	rm -f build/lef/lna_top.lef
+	GDS=build/gds/lna_top.gds LEF=build/lef/lna_top.lef magic -dnull -noconsole -rcfile $(MAGICRC) tools/abstract.tcl </dev/null
+	test -s build/lef/lna_top.lef
 
 # datasheet: the Touchstone file and the plots, outside CI
 .PHONY: touchstone plots
