@@ -88,6 +88,56 @@ The core is 197.4 um by 212.5 um. `signoff run signoff/lna_core.toml` gives an a
 schematic had estimated. It passes drc, lvs and pex, and `core_gain` holds at every corner
 on the extracted netlist.
 
+### Macro
+
+`layout/lna_top.py` places the core and the bias cell in one macro, lna_top, and `make layout`
+writes `build/gds/lna_top.gds` beside the cells' own GDS. The bias cell sits west of the bank
+and the followers. Its lines run in Metal2 lanes between the two cells and reach the core's
+pins from above, so the core itself is unchanged. The follower loops close on short Metal3
+bars at the core's north edge, and `cmc` joins the CMFB output, the load's trim gates and the
+bias cell's servo. Two rings carry the supplies, vss outside and vdd inside, on TopMetal2 but
+for TopMetal1 along the north edge, where the load nodes leave on TopMetal2. The rings are
+tied to both ends of the core's Metal4 supply lanes and to the bias cell's straps.
+
+![Drawn macro, written by make layout-png from the GDS of make layout](doc/lna_top_layout.png)
+
+The macro is 225.9 um by 240.0 um, 54207 um² against the 65000 um² that it may take. Every
+port is a pin on the edge, given here from the macro's lower left corner:
+
+| Port | Metal | Edge | Pin centre (um) | Width (um) |
+|---|---|---|---|---|
+| g_p, g_n | TopMetal1 | south | x 20.0, 211.6 | 4 |
+| s_p, s_n | TopMetal1 | south | x 78.1, 153.5 | 3 |
+| vdd | TopMetal1 | south | x 115.8 | 4 |
+| vss | TopMetal2 | outer ring, every edge | | 4 |
+| x_p, x_n | TopMetal2 | north | x 106.6, 125.0 | 2 |
+| out_p, out_n | Metal4 | east | y 228.3, 226.1 | 1 |
+| b0 to b4 | Metal3 | west | y 224.7 down to 221.1, 0.9 apart | 0.5 |
+| en | Metal3 | west | y 184.1 | 0.5 |
+| ibias | Metal3 | west | y 105.6 | 0.5 |
+
+`make abstract` writes the LEF abstract `build/lef/lna_top.lef` from the GDS with Magic. Each
+pin carries the direction of the ports table above and a use: ANALOG for the RF pins and for
+`ibias`, SIGNAL for the code bits and `en`, POWER for vdd and GROUND for vss.
+`tests/test_abstract.py` reads the abstract back with OpenROAD and checks every pin and the
+macro's size against the schematic and the GDS.
+
+`signoff run signoff/lna_top.toml` checks the macro as one flat extraction. Beside drc, lvs
+and pex, its rows hold the gain and the wiring that the macro adds to the nets it joins
+(`bench/wiring.py` sums every extracted capacitor on a net):
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| top_gain | ≥ 15 dB | 17.61 | 17.90 | 18.17 | 17.09 |
+| load_wiring_p | ≤ 73.19 fF | 68.36 | | | |
+| load_wiring_n | ≤ 73.57 fF | 68.39 | | | |
+| cmfb_wiring | ≤ 69.24 fF | 38.25 | | | |
+
+The wiring rows allow 10 fF on each load node and 50 fF on `cmc` over the cells' own
+extractions (63.19 fF on x_p and 63.57 fF on x_n in the core, 19.24 fF on cmc_o, cmc_i and the
+bias cell's cmc together), and they read the same at every corner. The figures are from one
+run on 2026-12-21, outside CI.
+
 ## Results
 
 <!-- results table, written by tools/results_table.py -->
@@ -153,8 +203,9 @@ scikit-rf and pytest from PyPI, and `make plots` adds matplotlib to it.
 | `make typical` | set-up, then every bench at the typical corner through `signoff sim`, in one `signoff sim` call that shares the machine's cores (`CORES=N` to limit it), with its table in `build/signoff/baw_lna.typical/spec/table.md`, and last one table of every figure at tt in the form of the results table |
 | `make test` | set-up, the gm/ID tables, the measurement tests (pytest), the layout, and `signoff run` on each configuration in `signoff/` |
 | `make model` | the Verilog-A model compiled by OpenVAF, `build/model/lna_baw.osdi`, which every simulation loads |
-| `make layout` | the drawn core, `build/gds/lna_core.gds`, from `layout/lna_core.py` |
-| `make layout-png` | the picture of the drawn core, `doc/lna_core_layout.png`, from the GDS |
+| `make layout` | the drawn core, bias cell and macro, `build/gds/lna_core.gds`, `lna_bias.gds` and `lna_top.gds`, from their scripts in `layout/` |
+| `make layout-png` | the pictures of the drawn core and macro, `doc/lna_core_layout.png` and `doc/lna_top_layout.png`, from the GDS |
+| `make abstract` | the macro's LEF abstract, `build/lef/lna_top.lef`, written by Magic from the GDS before `make pytest` runs the tests |
 | `make gmid` | the gm/ID tables under `build/gmid/` that the sizes come from, one corner a run |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI; the record is `doc/crossings.rst` |
 | `make twotone` | the two-tone IIP3 record of the extracted core at tt, at two levels 6 dB apart with the slope of the products, about four hours of CPU, outside CI |
