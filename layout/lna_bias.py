@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import pya  # noqa: E402
 from devices import (boxes, capacitor, edge_pin, label, new_layout, pcell, place, rect,  # noqa: E402
-                     resistor, tap, transistor, via, wire)
+                     resistor, tap, transistor, via)
 
 PORTS = ["ibias", "en", "cmc", "vg", "vcas", "vref", "vbp", "vgf", "vsink", "vdd", "vss"]
 
@@ -16,7 +16,7 @@ HEIGHT = 125.0
 STRAP = 2.4
 PIN = 1.0
 
-# capacitors: the integrator in the south-east, the line caps in a column on the east edge
+# capacitors
 CAP = 10.0
 CAP_X = WIDTH - 0.6 - CAP
 CAP_PITCH = 11.8
@@ -30,9 +30,9 @@ PLATE_STACK_X = CAP_X - 1.55
 PLATE_TIE_X = CAP_X - 0.3
 SPINE_X = WIDTH - 0.3
 
-# PMOS sources on vbp: ng=2 units of 10 um fingers, two rows mirrored about the channel
-# Row 1 is row 0 reversed, so every device has its centroid at the middle of the array.
-# The nbase source is split into two single fingers, one in each row.
+# PMOS sources on vbp
+# Row 1 is row 0 reversed and mirrored, so every source has its centroid at the middle
+# of the array. The nbase source is split into its two fingers, one in each row.
 SOURCE_UNITS = {"s": ("vsink", 2), "g": ("vg", 2), "f": ("vgf", 2), "d": ("pdiode", 2), "c": ("vcas", 2), "b": ("nbase", 1)}
 ROW = "sgfdgscgbfgs"
 SLOT = 2.5
@@ -43,38 +43,39 @@ ARRAY_X = 0.4
 CHANNEL_TRACKS = ["pdiode", "vg", "nbase", "vcas", "vgf", "vsink"]
 VBP_X = 37.6
 
-# vertical bundle on Metal2 east of the array, and the Metal3 rows that take five of its nets west
+# Metal2 bundle and Metal3 field rows
 BUNDLE = {"en_b": 38.2, "vref": 39.0, "ntf": 39.8, "nbase": 40.6, "pdiode": 41.4,
           "vg": 42.2, "vcas": 43.0, "vgf": 43.8, "vsink": 44.6}
 FIELD_ROWS = {"en_b": 36.4, "ntf": 37.2, "nbase": 38.0, "vref": 38.8, "pdiode": 39.6}
 EN_B_X = 0.6
 
-# reference mirror, ibias diode split about the trim reference
+# ibias mirror row
+# The ibias diode is split in two about the trim reference, with its other copies between.
 MIRROR_Y = 4.0
 MIRROR = [("dummy", 5, 1), ("xmref", 5, 1), ("xmn_p", 5, 1), ("xmtref", 1.05, 2), ("xmn_r", 5, 1),
           ("xmref", 5, 1), ("dummy", 5, 1)]
 MIRROR_X = 3.2
 MIRROR_GAP = 0.6
 
-# trim servo: sink, cascode-gate sink copy and the integrator's base diode, active tops aligned
+# trim servo row, active tops aligned
 SERVO_TOP = 20.0
 SERVO = {"xmts": (12.5, 8, 2), "xmbd": (16.2, 2, 1), "xmcs": (18.6, 1, 1)}
 SINK_DEGENERATION = (14.0, 13.4)
 BASE_DEGENERATION = (17.4, 12.0)
 CASCODE_DEGENERATION = (21.2, 18.9)
 
-# power-down switches, one beside each line
+# power-down switches
 SWITCH_X = 35.6
 SWITCH_Y = {"vg": 41.5, "vcas": 51.0, "vgf": 62.0, "vsink": 74.0}
 RAIL_Y = {"vg": 41.0, "vcas": 50.3, "vgf": 61.5, "vsink": 73.5}
 EN_Y = 88.6
+EN_RISER_X = 36.95
 EN_B_Y = 86.6
 NTF_Y = 96.25
-VBP_Y = 92.9
 
-# cmc block: trim replica and the enable switches under the vdd caps
-BLOCK_Y = 95.0
-STRING = (47.2, 91.2)
+# trim replica and enable block
+TRIM_ROW_Y = 95.0
+TRIM_DEGENERATION = (47.2, 91.2)
 
 
 def box(x1, y1, x2, y2):
@@ -139,16 +140,20 @@ def plate_stack(cell, plate, y):
 
 def capacitors(cell):
     """Caps with their top-plate stacks, and the integrator's plates down to Metal2."""
-    # vss caps beside the lanes, their bottom plates one sheet on the vss spine
+    # vss caps beside the lanes, their bottom plates one sheet
     for index, net in enumerate(LANES):
         y = LANE_Y + 0.6 + index * CAP_PITCH
         plate, _ = capacitor(cell, CAP, CAP_X, y)
         plate_stack(cell, plate, lane_track(index))
-    top = LANE_Y + 3 * CAP_PITCH + CAP + 1.2
-    rect(cell, "Metal5", CAP_X - 0.6, LANE_Y, WIDTH, top)
-    rect(cell, "Metal4", SPINE_X - 0.25, 0, SPINE_X + 0.25, top)
-    for y in range(int(LANE_Y) + 1, int(top), 4):
-        stack(cell, "Metal4", "Metal5", SPINE_X, y)
+    rect(cell, "Metal5", CAP_X - 0.6, LANE_Y, WIDTH, LANE_Y + 3 * CAP_PITCH + CAP + 1.2)
+
+    # vss spine up the east margin of the integrator, onto the foot of the lane caps' plate
+    # It stops there, which leaves Metal4 clear over the east pins.
+    foot = LANE_Y + 0.3
+    rect(cell, "Metal4", SPINE_X - 0.25, 0, SPINE_X + 0.25, foot + 0.25)
+    horizontal(cell, "Metal4", foot, CAP_X, SPINE_X, 0.5)
+    for x in (CAP_X + 0.5, CAP_X + 3.0, CAP_X + 5.5, CAP_X + 8.0, SPINE_X):
+        stack(cell, "Metal4", "Metal5", x, foot)
 
     # vdd caps on the vdd strap
     for net, (y, offset) in SUPPLY_CAPS.items():
@@ -159,7 +164,7 @@ def capacitors(cell):
         stack(cell, "Metal4", "Metal5", PLATE_TIE_X, y)
         stack(cell, "Metal4", "Metal5", SPINE_X, y)
 
-    # integrator, ntf from its top plate and nbase from its bottom plate, both on Metal2
+    # integrator plates down to Metal2
     plate, _ = capacitor(cell, INTEGRATOR, INTEGRATOR_X, 0.6)
     ntf_x, ntf_y = INTEGRATOR_X - 2.15, 30.0
     via(cell, "Metal2", "TopMetal1", ntf_x, ntf_y, 1, 1)
@@ -240,7 +245,7 @@ def pmos_array(cell):
         low = y - 10.3 if mirror else y - 0.3
         implant(cell, first - 0.44 - 1.18 - 0.18, low, last + 0.44 + 1.18 + 0.18, low + 10.6)
 
-        # source rail with the well ties at both ends, vbp strap outside it
+        # source rail, well ties and vbp strap
         rail = sorted((y - sign * 0.75, y - sign * 0.25))
         rect(cell, "Metal1", ARRAY_X, rail[0], east_tie + 1.0, rail[1])
         strap = sorted((y - sign * 1.26, y - sign * 1.0))
@@ -253,34 +258,48 @@ def pmos_array(cell):
             for x in (2.0, 10.0, 20.0, 30.0):
                 stack(cell, "Metal1", "Metal4", x, sum(rail) / 2)
 
-    # ties of the two rows joined across the channel, one well over both
+    # ties joined across the channel
     for x in (ARRAY_X, east_tie):
         rect(cell, "Metal1", x + 0.08, ROW0_Y + 9.0, x + 0.92, ROW1_Y - 9.0)
     rect(cell, "NWell", ARRAY_X - 0.3, ROW0_Y - 0.6, east_tie + 1.3, ROW1_Y + 0.6)
 
-    # channel tracks out to the bundle, and vbp down the east side
+    # channel tracks and the vbp riser
     for net, xs in spans.items():
         horizontal(cell, "Metal3", channel_track(net), min(xs), BUNDLE[net])
         stack(cell, "Metal2", "Metal3", BUNDLE[net], channel_track(net))
     strap_top = ROW1_Y + 1.13
-    vertical(cell, "Metal2", VBP_X, STRING[1] - 1.35, strap_top)
+    vertical(cell, "Metal2", VBP_X, TRIM_DEGENERATION[1] - 1.35, strap_top)
     return strap_top
 
 
-# north-east: the CM reference replica
+# CM reference replica and vbp clamp
 
 def reference_replica(cell):
+    """xmai_r with the vbp clamp beside it in one well under the vdd strap; returns the vref pin."""
     x, y = 40.2, 116.0
     parts = transistor(cell, "pmos", 3.33, 0.13, 1, x, y, gate="north")
     diode(cell, parts)
+    clamp = transistor(cell, "pmos", 0.5, 0.5, 1, 43.6, y, gate="south")
     source = parts["source"]
     tie = tap(cell, "ntap1", 42.0, mid(source) - 0.5, 1, 1)
-    rect(cell, "Metal1", source.left, source.bottom, tie.right, source.top)
-    rect(cell, "NWell", x - 0.5, tie.bottom - 0.5, tie.right + 1.6, parts["gate"].top + 0.4)
+    rect(cell, "Metal1", source.left, source.bottom, clamp["source"].right, source.top)
+    rect(cell, "NWell", x - 0.5, tie.bottom - 0.5, clamp["active"].right + 0.6, parts["gate"].top + 0.4)
     stack(cell, "Metal1", "Metal4", tie.center().x, mid(source))
     vertical(cell, "Metal4", tie.center().x, mid(source), HEIGHT - STRAP / 2, 0.4)
 
-    # vref up the bundle, with its cap and pin on the way
+    # vbp clamp up to the vbp track, its gate on en from the west pin's row
+    vbp_y = SUPPLY_CAPS["vbp"][0] + SUPPLY_CAPS["vbp"][1]
+    drain_x = clamp["drain"].center().x
+    stack(cell, "Metal1", "Metal3", drain_x, mid(clamp["drain"]))
+    vertical(cell, "Metal3", drain_x, mid(clamp["drain"]), vbp_y)
+    gate_y = mid(clamp["gate"])
+    stack(cell, "Metal1", "Metal3", drain_x, gate_y)
+    horizontal(cell, "Metal3", gate_y, EN_RISER_X, drain_x)
+    stack(cell, "Metal2", "Metal3", EN_RISER_X, gate_y)
+    vertical(cell, "Metal2", EN_RISER_X, EN_Y, gate_y, 0.3)
+    stack(cell, "Metal2", "Metal3", EN_RISER_X, EN_Y)
+
+    # vref, its cap and pin
     drain_y = mid(parts["drain"])
     vertical(cell, "Metal2", BUNDLE["vref"], FIELD_ROWS["vref"], drain_y)
     horizontal(cell, "Metal2", drain_y, BUNDLE["vref"], x + 0.4)
@@ -291,7 +310,7 @@ def reference_replica(cell):
     return east_pin(cell, vref_y)
 
 
-# field: reference mirror, servo row and its degeneration, switches on ibias, ntf and nbase
+# mirror, servo and their clamps
 
 def mirror(cell):
     """The ibias mirror row; returns the ibias pin."""
@@ -307,7 +326,7 @@ def mirror(cell):
         x += width + MIRROR_GAP
     right = x - MIRROR_GAP
 
-    # vss rail, ibias strap over the row with the diodes joined to it
+    # vss rail and ibias strap
     references = parts["xmref"]
     strap = references[0]["gate"]
     rect(cell, "Metal1", 1.67, MIRROR_Y - 0.75, right - 0.07, MIRROR_Y - 0.25)
@@ -337,7 +356,7 @@ def mirror(cell):
     horizontal(cell, "Metal3", FIELD_ROWS["ntf"], ntf_x, BUNDLE["ntf"])
     stack(cell, "Metal2", "Metal3", BUNDLE["ntf"], FIELD_ROWS["ntf"])
 
-    # ibias out to the west edge, its clamp beside the pin
+    # ibias pin and clamp
     ibias_y = mid(strap)
     stack(cell, "Metal1", "Metal3", references[0]["gate"].left + 0.25, ibias_y)
     horizontal(cell, "Metal3", ibias_y, PIN, references[0]["gate"].left + 0.25)
@@ -354,7 +373,7 @@ def mirror(cell):
     horizontal(cell, "Metal3", FIELD_ROWS["en_b"], EN_B_X, BUNDLE["en_b"])
     stack(cell, "Metal2", "Metal3", BUNDLE["en_b"], FIELD_ROWS["en_b"])
 
-    # substrate ties under the field, on the vss strap
+    # substrate ties on the vss strap
     ties = tap(cell, "ptap1", 1.0, 0.6, 20, 1)
     for x in (3.0, 8.0, 13.0, 18.0):
         stack(cell, "Metal1", "Metal4", x, ties.center().y)
@@ -369,7 +388,8 @@ def servo(cell, ntf_x):
     sink, base, cascode = devices["xmts"], devices["xmbd"], devices["xmcs"]
     diode(cell, base)
 
-    # degeneration: sink and base resistors across the field, the cascode one up beside the lanes
+    # degeneration resistors
+    # The cascode sink's 30.8 um resistor runs north into the lanes, as the field is too short for it.
     heads = resistor(cell, "rppd", 1, 7.5, *SINK_DEGENERATION, rotation=90)
     rect(cell, "Metal1", heads[0].left, heads[0].top, heads[0].right, sink["source"].bottom)
     vss_head = heads[1]
@@ -384,7 +404,8 @@ def servo(cell, ntf_x):
     rect(cell, "Metal1", cascode["source"].right - 0.3, south.bottom, south.right, cascode["source"].top)
     stack(cell, "Metal1", "Metal4", north.center().x, mid(north))
 
-    # ntf on both gates: the sink's strap west to the mirror's ntf riser, a Metal3 jumper over the diode
+    # ntf on both gates
+    # A Metal3 jumper carries it over the base diode's strap.
     gate = sink["gate"]
     rect(cell, "Metal1", ntf_x - 0.15, gate.bottom, gate.right, gate.top)
     stack(cell, "Metal1", "Metal2", ntf_x, mid(gate))
@@ -392,7 +413,7 @@ def servo(cell, ntf_x):
     stack(cell, "Metal1", "Metal3", cascode["gate"].left + 0.4, mid(gate))
     horizontal(cell, "Metal3", mid(gate), gate.right - 0.3, cascode["gate"].left + 0.4)
 
-    # drains: vg and vcas up to their lane tracks, nbase up to its field row
+    # drains up to lanes and field rows
     risers = {}
     for name, net, offset in (("xmts", "vg", 0.7), ("xmbd", "nbase", 0.8), ("xmcs", "vcas", 1.2)):
         drain = devices[name]["drain"]
@@ -415,30 +436,25 @@ def servo(cell, ntf_x):
 
 
 def integrator_clamps(cell, ntf_x, nbase_x):
-    """ntf and nbase clamps to vss, west of the servo."""
-    clamps = [transistor(cell, "nmos", 0.5, 0.5, 1, x, 24.0, gate="north") for x in (1.6, 3.8)]
+    """ntf and nbase clamps, each beside its line's riser over the servo."""
+    clamps = []
+    for x in (ntf_x, nbase_x):
+        parts = transistor(cell, "nmos", 0.5, 0.5, 1, x - 1.6, 24.0, gate="north")
+        drain, source = parts["drain"], parts["source"]
+        rect(cell, "Metal1", drain.left, drain.bottom, x + 0.15, drain.top)
+        stack(cell, "Metal1", "Metal2", x, mid(drain))
+        stack(cell, "Metal1", "Metal4", source.center().x, mid(source))
+        vertical(cell, "Metal4", source.center().x, mid(source), 1.0, 0.4)
+        clamps.append(parts)
     first, second = clamps
-    rect(cell, "Metal1", first["source"].left, first["source"].bottom, second["source"].right, first["source"].top)
     rect(cell, "Metal1", EN_B_X - 0.15, first["gate"].bottom, second["gate"].right, first["gate"].top)
     stack(cell, "Metal1", "Metal2", EN_B_X, mid(first["gate"]))
-    tie = tap(cell, "ptap1", 5.6, 23.1, 1, 1)
-    rect(cell, "Metal1", second["source"].right, first["source"].bottom, tie.left + 0.2, first["source"].top)
-    stack(cell, "Metal1", "Metal4", 3.2, mid(first["source"]))
-    vertical(cell, "Metal4", 3.2, mid(first["source"]), 1.0, 0.4)
-
-    # ntf on Metal3 to the mirror's riser, nbase on Metal3 to the servo's
-    x = first["drain"].center().x
-    stack(cell, "Metal1", "Metal3", x, mid(first["drain"]))
-    vertical(cell, "Metal3", x, mid(first["drain"]), 26.2)
-    horizontal(cell, "Metal3", 26.2, x, ntf_x)
-    stack(cell, "Metal2", "Metal3", ntf_x, 26.2)
-    x = second["drain"].center().x
-    stack(cell, "Metal1", "Metal3", x, mid(second["drain"]))
-    horizontal(cell, "Metal3", mid(second["drain"]), x, nbase_x)
-    stack(cell, "Metal2", "Metal3", nbase_x, mid(second["drain"]))
+    tie = tap(cell, "ptap1", first["active"].right + 0.82, 22.9, 1, 1)
+    rect(cell, "Metal1", first["source"].right, first["source"].bottom, tie.left + 0.2, first["source"].top)
 
 
-# lanes: each bias line's NMOS, its clamp and the track out to its cap and pin
+# lanes
+# Each lane holds one line's NMOS and clamp, and its track runs east past its cap to the pin.
 
 def clamp(cell, net):
     """A line's power-down switch at the lane's east end, gate on en_b from the bundle."""
@@ -535,36 +551,36 @@ def lane_vsink(cell):
     return lane_ends(cell, "vsink", x, sink["source"].center().x)
 
 
-# string resistor and the cmc block: trim replica, enable inverter, vbp and cmc clamps
+# trim replica and enable block
 
 def trim_block(cell):
     pins = {}
 
-    # trim replica's degeneration along the foot of the array, vdd end up to row 0's rail
-    east, west = resistor(cell, "rppd", 0.5, 45, *STRING, rotation=90)
+    # trim degeneration along the array's foot
+    east, west = resistor(cell, "rppd", 0.5, 45, *TRIM_DEGENERATION, rotation=90)
     rect(cell, "Metal1", west.left, west.top, west.right, ROW0_Y - 0.5)
 
-    # PMOS row: trim replica, cmc clamp, vbp clamp, inverter PMOS, then the well tie
-    trim = transistor(cell, "pmos", 0.75, 1, 1, 48.3, BLOCK_Y, gate="north")
-    clamps = [transistor(cell, "pmos", 0.5, 0.5, 1, x, BLOCK_Y, gate="south") for x in (50.8, 52.6)]
-    inverter_p = transistor(cell, "pmos", 1, 0.13, 1, 54.4, BLOCK_Y, gate="south")
-    well_tie = tap(cell, "ntap1", 56.0, BLOCK_Y, 1, 1)
-    rect(cell, "NWell", 47.9, clamps[0]["gate"].bottom - 0.4, WIDTH - 0.2, trim["gate"].top + 0.4)
-    implant(cell, trim["active"].left - 0.18, BLOCK_Y - 0.3, inverter_p["active"].right + 0.18, BLOCK_Y + 1.3)
+    # PMOS row and well tie
+    trim = transistor(cell, "pmos", 0.75, 1, 1, 48.3, TRIM_ROW_Y, gate="north")
+    clamp = transistor(cell, "pmos", 0.5, 0.5, 1, 50.8, TRIM_ROW_Y, gate="south")
+    inverter_p = transistor(cell, "pmos", 1, 0.13, 1, 54.4, TRIM_ROW_Y, gate="south")
+    well_tie = tap(cell, "ntap1", 56.0, TRIM_ROW_Y, 1, 1)
+    rect(cell, "NWell", 47.9, clamp["gate"].bottom - 0.4, WIDTH - 0.2, trim["gate"].top + 0.4)
+    implant(cell, trim["active"].left - 0.18, TRIM_ROW_Y - 0.3, inverter_p["active"].right + 0.18, TRIM_ROW_Y + 1.3)
     rect(cell, "Metal1", east.left, east.bottom, east.right, trim["source"].top)
     rect(cell, "Metal1", east.left, trim["source"].bottom, trim["source"].right, trim["source"].top)
 
-    # vdd from the vdd caps' plate onto the clamps' north buses and the tie
-    rail = rect(cell, "Metal1", clamps[0]["drain"].left, 97.6, well_tie.right, 98.0)
-    for device in clamps + [inverter_p]:
+    # vdd from the vdd caps' plate
+    rail = rect(cell, "Metal1", clamp["drain"].left, 97.6, well_tie.right, 98.0)
+    for device in (clamp, inverter_p):
         drain = device["drain"]
         rect(cell, "Metal1", drain.left, drain.bottom, drain.left + 0.3, rail.top)
     rect(cell, "Metal1", well_tie.left, well_tie.bottom, well_tie.left + 0.3, rail.top)
     rect(cell, "Metal1", 53.35, rail.bottom, 53.65, SUPPLY_CAPS["vref"][0] - 0.3)
     stack(cell, "Metal1", "Metal5", 53.5, SUPPLY_CAPS["vref"][0] - 0.3)
 
-    # en on one strap under the clamps and the inverter, from the west pin
-    strap = clamps[0]["gate"]
+    # en strap from the west pin
+    strap = clamp["gate"]
     rect(cell, "Metal1", strap.left, strap.bottom, inverter_p["gate"].right, strap.top)
     inverter_n = transistor(cell, "nmos", 0.5, 0.13, 1, 54.4, 90.5, gate="north")
     rect(cell, "Metal1", inverter_n["gate"].right - 0.25, inverter_n["gate"].bottom, inverter_n["gate"].right,
@@ -574,7 +590,7 @@ def trim_block(cell):
     horizontal(cell, "Metal3", EN_Y, PIN, 51.2)
     pins["en"] = [west_pin(cell, EN_Y)]
 
-    # en_b from both inverter drains down to its own row and west to the bundle
+    # en_b to the bundle
     x = 54.6
     stack(cell, "Metal1", "Metal2", x, mid(inverter_n["drain"]))
     stack(cell, "Metal1", "Metal2", x, mid(inverter_p["source"]))
@@ -584,7 +600,7 @@ def trim_block(cell):
     stack(cell, "Metal2", "Metal3", BUNDLE["en_b"], EN_B_Y)
     vertical(cell, "Metal2", BUNDLE["en_b"], FIELD_ROWS["en_b"], EN_B_Y)
 
-    # inverter NMOS to the vss caps' plate
+    # inverter NMOS to the vss plate
     ground = tap(cell, "ptap1", 56.0, 89.5, 1, 1)
     source = inverter_n["source"]
     rect(cell, "Metal1", source.left, source.bottom, ground.left + 0.2, source.top)
@@ -592,32 +608,25 @@ def trim_block(cell):
     rect(cell, "Metal1", source.left, plate_top, source.left + 0.3, source.top)
     stack(cell, "Metal1", "Metal5", source.left + 0.15, plate_top)
 
-    # ntf from the trim replica west to the bundle
+    # ntf to the bundle
     drain = trim["drain"]
     stack(cell, "Metal1", "Metal3", drain.left + 0.3, mid(drain))
     horizontal(cell, "Metal3", NTF_Y, BUNDLE["ntf"], drain.left + 0.3)
     stack(cell, "Metal2", "Metal3", BUNDLE["ntf"], NTF_Y)
     vertical(cell, "Metal2", BUNDLE["ntf"], FIELD_ROWS["ntf"], NTF_Y)
 
-    # cmc: trim gate and its clamp, out to the east edge
+    # cmc out to the east edge
     cmc_x, cmc_y = 51.5, mid(trim["gate"])
-    stack(cell, "Metal1", "Metal2", cmc_x, mid(clamps[0]["source"]))
-    vertical(cell, "Metal2", cmc_x, mid(clamps[0]["source"]), cmc_y)
+    stack(cell, "Metal1", "Metal2", cmc_x, mid(clamp["source"]))
+    vertical(cell, "Metal2", cmc_x, mid(clamp["source"]), cmc_y)
     horizontal(cell, "Metal2", cmc_y, trim["gate"].right - 0.3, cmc_x)
     stack(cell, "Metal1", "Metal2", trim["gate"].right - 0.3, cmc_y)
     stack(cell, "Metal2", "Metal3", cmc_x, cmc_y)
     horizontal(cell, "Metal3", cmc_y, cmc_x, WIDTH - PIN)
     pins["cmc"] = [east_pin(cell, cmc_y)]
 
-    # vbp clamp back to the vbp riser beside the array
-    x = clamps[1]["source"].center().x
-    stack(cell, "Metal1", "Metal3", x, mid(clamps[1]["source"]))
-    vertical(cell, "Metal3", x, mid(clamps[1]["source"]), VBP_Y)
-    horizontal(cell, "Metal3", VBP_Y, VBP_X, x)
-    stack(cell, "Metal2", "Metal3", VBP_X, VBP_Y)
-
-    # vbp filter from pdiode, under the bundle just south of the string
-    east, west = resistor(cell, "rppd", 0.5, 2, 40.3, STRING[1] - 1.6, rotation=90)
+    # vbp filter from pdiode
+    east, west = resistor(cell, "rppd", 0.5, 2, 40.3, TRIM_DEGENERATION[1] - 1.6, rotation=90)
     rect(cell, "Metal1", VBP_X - 0.15, west.bottom, west.right, west.top)
     stack(cell, "Metal1", "Metal2", VBP_X, west.center().y)
     rect(cell, "Metal1", east.left, east.bottom, BUNDLE["pdiode"] + 0.15, east.top)
