@@ -14,7 +14,8 @@ differential source by off-chip gate and degeneration coils of Q 10.
 The IP is delivered as two cells. ``lna_core`` (input pair with its CMFB, active-inductor
 load, tuning bank and followers) is drawn, and every result below is simulated on its
 extracted netlist. ``lna_bias`` (the mirror from the 50 uA reference and the replicas that
-set each bias) is a schematic. ``lna_top`` joins the two and is the view that an
+set each bias) is drawn too and signed off on its own extracted netlist, but the results
+below simulate it as its schematic. ``lna_top`` joins the two and is the view that an
 integrator instantiates.
 
 The IP contains no synthesised logic. The tuning code arrives on static pins and drives

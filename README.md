@@ -9,8 +9,9 @@ cap_cmim bank on static code pins tunes the passband, a feedback source follower
 mixer input (200 fF per side), and off-chip coils of Q 10 match the input to a 100 ohm
 differential source.
 
-The core (input stage, load, bank and followers) is drawn and signed off extracted, and the
-bias cell stays a schematic. A Verilog-A model of the whole LNA with its resonator
+The core (input stage, load, bank and followers) and the bias cell are drawn, and each is
+signed off extracted in its own configuration. The rows of the whole IP still simulate the
+bias cell as its schematic. A Verilog-A model of the whole LNA with its resonator
 (`model/lna_baw.va`) is fitted from transistor runs at each corner, and the specification's
 IIP3 rows are judged on it.
 
@@ -88,6 +89,32 @@ The core is 197.4 um by 212.5 um. `signoff run signoff/lna_core.toml` gives an a
 schematic had estimated. It passes drc, lvs and pex, and `core_gain` holds at every corner
 on the extracted netlist.
 
+`layout/lna_bias.py` draws the bias cell, 57.8 um by 125 um, to be placed west of the core's
+bank and follower, and `make layout` writes `build/gds/lna_bias.gds`. The PMOS sources on
+vbp are one array of two mirrored rows with the bias diode among them, each source's units
+placed so that its centroid is the middle of the array, and the ibias mirror is one row with
+the reference diode split about the trim reference. Each bias line runs east in its own lane
+past its decoupling cap to its pin, with its power-down clamp beside it.
+
+| Pin | Metal | Edge | Box (um) |
+|---|---|---|---|
+| ibias | Metal3 | west | 0 to 1, 9.88 to 10.38 |
+| en | Metal3 | west | 0 to 1, 88.35 to 88.85 |
+| vg | Metal3 | east | 56.8 to 57.8, 44.75 to 45.25 |
+| vcas | Metal3 | east | 56.8 to 57.8, 56.55 to 57.05 |
+| vgf | Metal3 | east | 56.8 to 57.8, 68.35 to 68.85 |
+| vsink | Metal3 | east | 56.8 to 57.8, 80.15 to 80.65 |
+| cmc | Metal3 | east | 56.8 to 57.8, 96.63 to 97.13 |
+| vref | Metal3 | east | 56.8 to 57.8, 104.35 to 104.85 |
+| vbp | Metal3 | east | 56.8 to 57.8, 119.15 to 119.65 |
+| vdd | Metal4 | north | strap 0 to 57.8, 122.6 to 125 |
+| vss | Metal4 | south | strap 0 to 57.8, 0 to 2.4 |
+
+`signoff run signoff/lna_bias.toml` passes drc, lvs and pex with 366 fF of wiring
+capacitance (`lna_bias.wiring_fF`), 2.4 fF of it on `cmc`. Its row `bias_sink_current`
+(bench `bias`, the cell alone) holds a bench copy of one follower sink finger between 57
+and 92 uA, and the extracted cell reads 64.2 to 82.8 uA over the four corners.
+
 ## Results
 
 <!-- results table, written by tools/results_table.py -->
@@ -153,7 +180,7 @@ scikit-rf and pytest from PyPI, and `make plots` adds matplotlib to it.
 | `make typical` | set-up, then every bench at the typical corner through `signoff sim`, in one `signoff sim` call that shares the machine's cores (`CORES=N` to limit it), with its table in `build/signoff/baw_lna.typical/spec/table.md`, and last one table of every figure at tt in the form of the results table |
 | `make test` | set-up, the gm/ID tables, the measurement tests (pytest), the layout, and `signoff run` on each configuration in `signoff/` |
 | `make model` | the Verilog-A model compiled by OpenVAF, `build/model/lna_baw.osdi`, which every simulation loads |
-| `make layout` | the drawn core, `build/gds/lna_core.gds`, from `layout/lna_core.py` |
+| `make layout` | the drawn core and bias cell, `build/gds/lna_core.gds` and `build/gds/lna_bias.gds`, from `layout/lna_core.py` and `layout/lna_bias.py` |
 | `make layout-png` | the picture of the drawn core, `doc/lna_core_layout.png`, from the GDS |
 | `make gmid` | the gm/ID tables under `build/gmid/` that the sizes come from, one corner a run |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI; the record is `doc/crossings.rst` |
@@ -161,8 +188,8 @@ scikit-rf and pytest from PyPI, and `make plots` adds matplotlib to it.
 | `make touchstone` | the four-port S-parameters at tt and the centre code, `build/touchstone/baw_lna_tt_codeN.s4p`, outside CI |
 | `make plots` | the datasheet's curves, `doc/lna_*.png`, from the tuning bench at the four corners, the NF curve and the model bench at tt, outside CI |
 
-`signoff/baw_lna.toml` signs off the whole IP and `signoff/lna_core.toml` the drawn core
-alone. Block benches, the gm/ID tables, the crossings and long records run through
+`signoff/baw_lna.toml` signs off the whole IP, `signoff/lna_core.toml` the drawn core
+alone and `signoff/lna_bias.toml` the drawn bias cell alone. Block benches, the gm/ID tables, the crossings and long records run through
 `signoff sim` on `bench/design.toml`, which includes the sign-off configuration and adds
 the crossing corners (fast_hot_low, sf, fs, slow_bcs, fast_wcs). While designing, one bench
 at one corner is run with `signoff sim signoff/baw_lna.toml BENCH --corner tt`.
@@ -181,6 +208,7 @@ at one corner is run with `signoff sim signoff/baw_lna.toml BENCH --corner tt`.
 | wakeup | deck `bench/wakeup.sp` | its own centre search, then the time from `en` rising to centre gain within 0.5 dB of its settled value |
 | stress | command `bench/stress.py`, design runs only | largest terminal voltages of the bank switches, the followers and the sinks at the largest in-band test level |
 | tran | command `bench/tran.py` | whole-circuit transient with a tone at centre, gain from the output spectrum |
+| bias | deck `bench/bias.sp`, in `signoff/lna_bias.toml` | the bias cell alone with `cmc` held, the current of a bench copy of one follower sink finger on `vsink` |
 | model | command `bench/model.py` | the model's parameters from the core without its resonator, the follower and bank blocks, the noise bench and the compression levels up to the end of the cubic's weak range at the same corner; then the model's two-tone IIP3 at two levels with the slope, its centre gain against the core's (`gain_error_db`) and its NF beside the transistors' |
 | compression | command `bench/compression.py`, design runs only (the model bench runs its lower levels at every corner) | one tone at centre stepped through the level with the resonator replaced by its centre impedance; cubic from the complex change of gain, the gain-only cubic beside it, P1dB, the follower's own P1dB and the levels at which the follower and the sink leave saturation |
 | twotone | command `bench/twotone.py`, design runs only | two-tone IIP3 of the transistor circuit at two levels 6 dB apart, with the slope of the products |
