@@ -33,7 +33,8 @@ SPINE_X = WIDTH - 0.3
 # PMOS sources on vbp
 # Row 1 is row 0 reversed and mirrored, so every source has its centroid at the middle
 # of the array. The nbase source is split into its two fingers, one in each row.
-SOURCE_UNITS = {"s": ("vsink", 2), "g": ("vg", 2), "f": ("vgf", 2), "d": ("pdiode", 2), "c": ("vcas", 2), "b": ("nbase", 1)}
+SOURCE_UNITS = {"s": ("vsink", 2), "g": ("vg", 2), "f": ("vgf", 2), "d": ("pdiode", 2), "c": ("vcas", 2),
+                "b": ("nbase", 1)}
 ROW = "sgfdgscgbfgs"
 SLOT = 2.5
 ROW1_Y = HEIGHT - 2.5
@@ -129,7 +130,8 @@ def lane_track(index):
 def supplies(cell):
     rect(cell, "Metal4", 0, 0, WIDTH, STRAP)
     rect(cell, "Metal4", 0, HEIGHT - STRAP, WIDTH, HEIGHT)
-    return {"vss": [edge_pin("Metal4", 0, 0, WIDTH, STRAP)], "vdd": [edge_pin("Metal4", 0, HEIGHT - STRAP, WIDTH, HEIGHT)]}
+    return {"vss": [edge_pin("Metal4", 0, 0, WIDTH, STRAP)],
+            "vdd": [edge_pin("Metal4", 0, HEIGHT - STRAP, WIDTH, HEIGHT)]}
 
 
 def plate_stack(cell, plate, y):
@@ -141,7 +143,7 @@ def plate_stack(cell, plate, y):
 def capacitors(cell):
     """Caps with their top-plate stacks, and the integrator's plates down to Metal2."""
     # vss caps beside the lanes, their bottom plates one sheet
-    for index, net in enumerate(LANES):
+    for index in range(len(LANES)):
         y = LANE_Y + 0.6 + index * CAP_PITCH
         plate, _ = capacitor(cell, CAP, CAP_X, y)
         plate_stack(cell, plate, lane_track(index))
@@ -156,7 +158,7 @@ def capacitors(cell):
         stack(cell, "Metal4", "Metal5", x, foot)
 
     # vdd caps on the vdd strap
-    for net, (y, offset) in SUPPLY_CAPS.items():
+    for y, offset in SUPPLY_CAPS.values():
         plate, _ = capacitor(cell, CAP, CAP_X, y)
         plate_stack(cell, plate, y + offset)
     rect(cell, "Metal5", CAP_X - 0.6, SUPPLY_CAPS["vref"][0] - 0.6, WIDTH, HEIGHT)
@@ -180,8 +182,8 @@ def capacitors(cell):
 # PMOS array
 
 def source_unit(layout, kind):
-    """One unit of the PMOS array in its own cell, drain bus north, gate strap south (north for the diode)."""
-    net, fingers = SOURCE_UNITS[kind]
+    """One unit of the PMOS array in its own cell, drain bus north and gate strap south (north for the diode)."""
+    fingers = SOURCE_UNITS[kind][1]
     cell = layout.create_cell(f"lna_bias_source_{kind}")
     offset = 0.44 if fingers == 1 else 0.0
     parts = transistor(cell, "pmos", 10 * fingers, 0.5, fingers, offset, 0, gate="north" if kind == "d" else "south")
@@ -313,7 +315,7 @@ def reference_replica(cell):
 # mirror, servo and their clamps
 
 def mirror(cell):
-    """The ibias mirror row; returns the ibias pin."""
+    """The ibias mirror row; returns the ibias pin and the x of the ntf riser."""
     parts, x = {}, MIRROR_X
     for name, w, l in MIRROR:
         if name == "dummy":
