@@ -13,7 +13,7 @@ CROSSINGS := fast_hot_low,sf,fs,slow_bcs,fast_wcs
 CROSSING_BENCHES := ac noise loops startup stress stress_off follower_p1db bank_tune
 MODEL := build/model/lna_baw.osdi
 
-.PHONY: setup model gmid typical test pytest signoff twotone crossings clean layout layout-png
+.PHONY: setup model gmid typical test pytest signoff twotone crossings centre-temp clean layout layout-png
 
 setup: $(VENV)/.installed
 
@@ -60,6 +60,15 @@ clean:
 # two-tone IIP3 of the transistor circuit, a long record kept out of CI
 twotone: setup model
 	signoff sim $(DESIGN) twotone --corner tt --samples 0
+
+# centre code and gain at five temperatures at each process and supply of the sign-off set,
+# outside CI, into the datasheet's table
+CENTRE_TEMP := build/signoff/centre_temp
+centre-temp: setup model layout
+	signoff sim $(DESIGN) ac --corner tt,slow_hot,fast_cold --at temp=-40,0,27,55,85 --samples 0 \
+	  -j $(CORES) --out $(CENTRE_TEMP)
+	python3 tools/centre_table.py $(CENTRE_TEMP)/spec/ac doc/datasheet.rst \
+	  --run "signoff sim $(DESIGN) ac --corner tt,slow_hot,fast_cold --at temp=-40,0,27,55,85 on $$(git log -1 --format=%h), $$(date +%F)"
 
 # each block's shortest bench at the crossings, outside CI; the record is doc/crossings.rst
 crossings: setup model

@@ -321,6 +321,58 @@ judged on the behavioural model and are given in the next section. The README's 
 holds the project's own design checks (bias currents, margins and the load-node
 conductance) at the same corners.
 
+Centre code over temperature
+----------------------------
+
+The resonator drifts by -19 ppm/K and the load drifts with it, so the code that puts the
+passband on 2450 MHz moves with temperature, by about one code per 12 K. The table gives
+the centre code and the centre gain at five temperatures at each process and supply
+corner of the sign-off set (slow_cold and slow_hot share one process and supply and differ
+only in temperature). It comes from the ``ac`` bench, which searches all 32 codes at each
+point, run with ``make centre-temp``.
+
+.. centre code table, written by tools/centre_table.py
+
+Centre code and centre gain from signoff sim bench/design.toml ac --corner tt,slow_hot,fast_cold --at temp=-40,0,27,55,85 on commit 0be732a, the extracted lna_core with lna_bias as its schematic, 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - tt, 1.2 V
+     - ss, 1.08 V, wcs passives
+     - ff, 1.32 V, bcs passives
+   * - -40 C
+     - code 13, 17.5 dB
+     - code 12, 17.6 dB
+     - code 15, 17.0 dB
+   * - 0 C
+     - code 10, 17.6 dB
+     - code 9, 17.9 dB
+     - code 12, 17.0 dB
+   * - 27 C
+     - code 8, 17.6 dB
+     - code 7, 18.1 dB
+     - code 9, 17.1 dB
+   * - 55 C
+     - code 6, 17.7 dB
+     - code 5, 18.1 dB
+     - code 7, 17.1 dB
+   * - 85 C
+     - code 4, 17.6 dB
+     - code 4, 17.9 dB
+     - code 5, 17.0 dB
+
+.. end of centre code table
+
+In the field the code can be taken from a temperature reading, by interpolating between
+the rows of the typical column. Process and supply move the code by up to three steps at
+one temperature, so a part whose process is not known should start from
+the table's entry and search a few codes around it, for example two on each side, keeping
+the one with the largest received signal. A code one step off the centre still sees the
+channel inside the passband, because one step moves the centre by about 0.55 MHz and the
+3 dB passband is about 7.5 MHz wide.
+
 Linearity and the behavioural model
 -----------------------------------
 
