@@ -10,8 +10,8 @@ mixer input (200 fF per side), and off-chip coils of Q 10 match the input to a 1
 differential source.
 
 The core (input stage, load, bank and followers) and the bias cell are drawn, and each is
-signed off extracted in its own configuration. The rows of the whole IP still simulate the
-bias cell as its schematic. A Verilog-A model of the whole LNA with its resonator
+signed off extracted in its own configuration. The rows of the whole IP are simulated on
+the two extractions joined by `cells/lna_top.spice`. A Verilog-A model of the whole LNA with its resonator
 (`model/lna_baw.va`) is fitted from transistor runs at each corner, and the specification's
 IIP3 rows are judged on it.
 
