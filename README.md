@@ -158,10 +158,10 @@ and pex, its rows hold the gain and the wiring that the macro adds to the nets i
 | top_gain | ≥ 15 dB | 17.61 | 17.90 | 18.17 | 17.09 |
 | load_wiring_p | ≤ 73.19 fF | 68.36 | | | |
 | load_wiring_n | ≤ 73.57 fF | 68.39 | | | |
-| cmfb_wiring | ≤ 69.24 fF | 38.25 | | | |
+| cmfb_wiring | ≤ 69.20 fF | 38.18 | | | |
 
 The wiring rows allow 10 fF on each load node and 50 fF on `cmc` over the cells' own
-extractions (63.19 fF on x_p and 63.57 fF on x_n in the core, 19.24 fF on cmc_o, cmc_i and the
+extractions (63.19 fF on x_p and 63.57 fF on x_n in the core, 19.20 fF on cmc_o, cmc_i and the
 bias cell's cmc together), and they read the same at every corner. The figures are from one
 run on 2026-12-21, outside CI.
 
