@@ -79,6 +79,66 @@ The loops leave the core on pin pairs so that the loop benches can break them.
    * - fb_o_p, fb_i_p, fb_o_n, fb_i_n
      - follower feedback capacitor and sink gate of each side, fb_o to fb_i
 
+``lna_top`` is also drawn as one macro, 225.9 um by 240.0 um, with two supply rings on the
+top metals (vss outside, vdd inside). Every pin touches the macro's edge. The table gives
+each pin from the macro's lower left corner, and ``make abstract`` writes its LEF abstract
+with these pins and their directions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 12 36 16
+
+   * - Pin
+     - Metal
+     - Edge
+     - Pin centre (um)
+     - Width (um)
+   * - g_p, g_n
+     - TopMetal1
+     - south
+     - x 20.0 and 211.6
+     - 4
+   * - s_p, s_n
+     - TopMetal1
+     - south
+     - x 78.1 and 153.5
+     - 3
+   * - vdd
+     - TopMetal1
+     - south
+     - x 115.8
+     - 4
+   * - vss
+     - TopMetal2
+     - all
+     - the outer ring
+     - 4
+   * - x_p, x_n
+     - TopMetal2
+     - north
+     - x 106.6 and 125.0
+     - 2
+   * - out_p, out_n
+     - Metal4
+     - east
+     - y 228.3 and 226.1
+     - 1
+   * - b0 to b4
+     - Metal3
+     - west
+     - y 224.7 (b0) down to 221.1 (b4), 0.9 apart
+     - 0.5
+   * - en
+     - Metal3
+     - west
+     - y 184.1
+     - 0.5
+   * - ibias
+     - Metal3
+     - west
+     - y 105.6
+     - 0.5
+
 Operating conditions
 --------------------
 

@@ -52,6 +52,10 @@ CLEARANCE = 1.0
 GATE_STRAP = 4.0
 SOURCE_TOWER = 3.0
 
+# TopMetal1 landing for the load nodes' TopVia2, on the bank's bus between the bank and the
+# follower's plate; it reaches the plate to leave no notch
+LANDING = (123.0, 127.5)
+
 
 def cuts(cell, lower, upper, box):
     """An array of the cuts between two adjacent metals inside box, with their enclosures."""
@@ -116,9 +120,10 @@ def load_nodes(top, core, north_edge):
     """x_p and x_n from the bank's TopMetal1 bus up on TopMetal2 to the north edge."""
     for net in ("x_p", "x_n"):
         x = core[net][1].center().x
-        rect(top, "TopMetal1", x - 1.0, 123.0, x + 1.0, 127.5)
-        rect(top, "TopVia2", x - 0.45, 123.55, x + 0.45, 124.45)
-        rect(top, "TopMetal2", x - 1.0, 123.0, x + 1.0, north_edge)
+        bottom, top_y = LANDING
+        rect(top, "TopMetal1", x - 1.0, bottom, x + 1.0, top_y)
+        rect(top, "TopVia2", x - 0.45, bottom + 0.55, x + 0.45, bottom + 1.45)
+        rect(top, "TopMetal2", x - 1.0, bottom, x + 1.0, north_edge)
 
 
 def bias_lines(top, core, bias, north_ends):
@@ -238,33 +243,33 @@ def ring(top, outer):
     return inner
 
 
-def supplies(top, core, bias, outer, inner):
+def supplies(top, core, core_top, bias, outer, inner):
     """Ties from the rings to the core's Metal4 lanes and to the bias cell's straps; returns the pin boxes."""
     pins = {}
 
     # core, south: the vdd lane's bottom row to the inner ring, the vss lane's foot to the outer one
-    low = inner.bottom + RING
-    rect(top, "Metal4", -32.0, inner.bottom, -29.0, -35.25)
-    tower(top, [("Metal4", box(-32.0, inner.bottom, -29.0, low)), ("Metal5", box(-32.0, inner.bottom, -29.0, low)),
-                ("TopMetal1", box(-32.0, inner.bottom, -29.0, low)), ("TopMetal2", box(-32.0, inner.bottom, -29.0, low))])
-    rect(top, "Metal4", 30.0, outer.bottom, 32.5, -9.95)
-    tower(top, [("Metal4", box(30.0, outer.bottom, 32.5, outer.bottom + RING)),
-                ("Metal5", box(30.0, outer.bottom, 32.5, outer.bottom + RING)),
-                ("TopMetal1", box(30.0, outer.bottom, 32.5, outer.bottom + RING)),
-                ("TopMetal2", box(30.0, outer.bottom, 32.5, outer.bottom + RING))])
+    row = core["vdd"][1].center().y
+    foot = box(lna_core.VDD_LANE + 2.0, inner.bottom, lna_core.VDD_LANE + 5.0, inner.bottom + RING)
+    rect(top, "Metal4", foot.left, foot.bottom, foot.right, row + 0.25)
+    tower(top, [(metal, foot) for metal in ("Metal4", "Metal5", "TopMetal1", "TopMetal2")])
+    tie = core["vss"][1].center()
+    foot = box(tie.x - 1.0, outer.bottom, tie.x + 1.5, outer.bottom + RING)
+    rect(top, "Metal4", foot.left, foot.bottom, foot.right, tie.y + 0.25)
+    tower(top, [(metal, foot) for metal in ("Metal4", "Metal5", "TopMetal1", "TopMetal2")])
 
     # core, north: the lanes' top corners, vdd on TopMetal1 to the inner ring, vss on TopMetal2 to the outer one
-    north_y = 175.1
-    lane = box(-34.25, north_y - 0.25, -33.0, north_y + 0.25)
-    pad = box(-34.95, north_y - 0.95, -33.05, north_y + 0.95)
-    tower(top, [("Metal4", lane), ("Metal5", pad), ("TopMetal1", pad)])
-    rect(top, "TopMetal1", pad.left, pad.bottom, pad.right, inner.top - RING / 2)
-    lane = box(33.0, north_y - 0.25, 34.25, north_y + 0.25)
-    pad = box(33.05, north_y - 0.95, 34.95, north_y + 0.95)
-    tower(top, [("Metal4", lane), ("Metal5", pad), ("TopMetal1", pad)])
-    rect(top, "TopMetal2", 33.0, pad.bottom, 35.0, outer.top)
-    cuts(top, "TopMetal1", "TopMetal2", pad & box(33.0, pad.bottom, 35.0, pad.top))
-    cuts(top, "TopMetal1", "TopMetal2", box(33.0, outer.top - RING, 35.0, outer.top))
+    row = core_top - 0.5
+    for lane_x, sign in ((lna_core.VDD_LANE, -1), (lna_core.VSS_LANE, 1)):
+        lane = box(lane_x + sign * 0.25, row - 0.25, lane_x - sign, row + 0.25)
+        pad = box(lane_x + sign * 0.95, row - 0.95, lane_x - sign * 0.95, row + 0.95)
+        tower(top, [("Metal4", lane), ("Metal5", pad), ("TopMetal1", pad)])
+        if sign < 0:
+            rect(top, "TopMetal1", pad.left, pad.bottom, pad.right, inner.top - RING / 2)
+        else:
+            strip = box(lane_x - 1.0, pad.bottom, lane_x + 1.0, outer.top)
+            rect(top, "TopMetal2", strip.left, strip.bottom, strip.right, strip.top)
+            cuts(top, "TopMetal1", "TopMetal2", pad & strip)
+            cuts(top, "TopMetal1", "TopMetal2", box(strip.left, outer.top - RING, strip.right, outer.top))
 
     # bias cell: its north strap to the inner ring, its south strap to the outer ring
     for net, frame in (("vdd", inner), ("vss", outer)):
@@ -309,7 +314,7 @@ def draw(layout):
     pins = code_lines(top, core, west, bias_top + 0.6)
     pins.update(rf(top, core, south))
     inner = ring(top, outer)
-    pins.update(supplies(top, core, bias, outer, inner))
+    pins.update(supplies(top, core, core_box.top, bias, outer, inner))
 
     # enable and reference current straight out to the west edge
     for net in ("en", "ibias"):
