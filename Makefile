@@ -50,7 +50,7 @@ test: gmid pytest signoff
 pytest: setup abstract
 	python3 -m pytest -q tests
 
-signoff: setup model layout
+signoff: setup model layout abstract
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	cat signoff/pending
 
