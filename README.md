@@ -149,8 +149,9 @@ pin carries the direction of the ports table above and a use: ANALOG for the RF 
 `tests/test_abstract.py` reads the abstract back with OpenROAD and checks every pin and the
 macro's size against the schematic and the GDS.
 
-`signoff run signoff/lna_top.toml` checks the macro as one flat extraction. Beside drc, lvs
-and pex, its rows hold the gain and the wiring that the macro adds to the nets it joins
+`signoff run signoff/lna_top.toml` checks the macro as one flat extraction. Beside drc, lvs,
+pex and the abstract (its size, its 17 pins and every piece of metal under a pin or an
+obstruction), its rows hold the gain and the wiring that the macro adds to the nets it joins
 (`bench/wiring.py` sums every extracted capacitor on a net):
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
