@@ -87,6 +87,7 @@ def test_netlist_words():
     assert results_table.netlist_words([("lna_core", False), ("lna_bias", False)], "schematic") == \
         "core and bias schematics"
     assert results_table.netlist_words([("lna_core", True)], "layout") == "extracted core"
+    assert results_table.netlist_words([("lna_top", True)], "layout") == "extracted macro"
     assert results_table.netlist_words(mixed, "schematic", model=True) == \
         "model fitted on extracted core, bias schematic"
 

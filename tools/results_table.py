@@ -10,6 +10,8 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 BEGIN = "<!-- results table, written by tools/results_table.py -->"
 END = "<!-- end of results table -->"
 COLUMNS = ("row", "where", "value", "netlist")
+WORDS = {"lna_top": "macro"}
+CONFIGS = ["baw_lna", "lna_core", "lna_bias", "lna_top"]
 
 
 def limit_text(row):
@@ -69,7 +71,7 @@ def netlist_words(cells, signoff_word, model=False):
         raise ValueError(f"unknown netlist {signoff_word!r}")
     if not cells:
         raise ValueError("the configuration lists no cells")
-    names = [(name.removeprefix("lna_"), signoff_word == "layout" or drawn) for name, drawn in cells]
+    names = [(WORDS.get(name, name.removeprefix("lna_")), signoff_word == "layout" or drawn) for name, drawn in cells]
     extracted = [name for name, drawn in names if drawn]
     schematic = [name for name, drawn in names if not drawn]
     parts = []
@@ -166,10 +168,9 @@ def table(values_paths, configurations, run_name, corners=CORNERS):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--values", nargs="+", default=["build/signoff/baw_lna/spec/values.csv",
-                                                         "build/signoff/lna_core/spec/values.csv"])
-    parser.add_argument("--config", nargs="+", default=["signoff/baw_lna.toml", "signoff/lna_core.toml"])
-    parser.add_argument("--run", default="`signoff run` on signoff/baw_lna.toml and signoff/lna_core.toml")
+    parser.add_argument("--values", nargs="+", default=[f"build/signoff/{name}/spec/values.csv" for name in CONFIGS])
+    parser.add_argument("--config", nargs="+", default=[f"signoff/{name}.toml" for name in CONFIGS])
+    parser.add_argument("--run", default="`signoff run` on " + ", ".join(f"signoff/{name}.toml" for name in CONFIGS))
     parser.add_argument("--corners", default=",".join(CORNERS), help="columns, comma-separated")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--print", action="store_true", help="print the table instead of writing the README")
