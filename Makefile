@@ -68,7 +68,7 @@ centre-temp: setup model layout
 	signoff sim $(DESIGN) ac --corner tt,slow_hot,fast_cold --at temp=-40,0,27,55,85 --samples 0 \
 	  -j $(CORES) --out $(CENTRE_TEMP)
 	python3 tools/centre_table.py $(CENTRE_TEMP)/spec/ac doc/datasheet.rst \
-	  --run "signoff sim $(DESIGN) ac --corner tt,slow_hot,fast_cold --at temp=-40,0,27,55,85 on $$(git log -1 --format=%h), $$(date +%F)"
+	  --run "signoff sim $(DESIGN) ac --corner tt,slow_hot,fast_cold --at temp=-40,0,27,55,85 on the extracted lna_core and lna_bias of commit $$(git log -1 --format=%h), $$(date +%F)"
 
 # each block's shortest bench at the crossings, outside CI; the record is doc/crossings.rst
 crossings: setup model

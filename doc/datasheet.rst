@@ -11,12 +11,12 @@ static code pins tunes the passband over about 17 MHz, and a feedback source fol
 side drives the mixer input (200 fF per side). The input is matched to a 100 ohm
 differential source by off-chip gate and degeneration coils of Q 10.
 
-The IP is delivered as two cells. ``lna_core`` (input pair with its CMFB, active-inductor
-load, tuning bank and followers) is drawn, and every result below is simulated on its
-extracted netlist. ``lna_bias`` (the mirror from the 50 uA reference and the replicas that
-set each bias) is drawn too and signed off on its own extracted netlist, but the results
-below simulate it as its schematic. ``lna_top`` joins the two and is the view that an
-integrator instantiates.
+The IP is delivered as one drawn macro, ``lna_top``, with its LEF abstract. It holds two
+drawn cells: ``lna_core`` (input pair with its CMFB, active-inductor load, tuning bank and
+followers) and ``lna_bias`` (the mirror from the 50 uA reference and the replicas that set
+each bias). Every result below is simulated on the extracted netlists of the two cells,
+joined as in ``lna_top``, and the macro's own flat extraction is checked for its gain and
+for the wiring that it adds.
 
 The IP contains no synthesised logic. The tuning code arrives on static pins and drives
 one inverter pair per bank bit, so there is no logic bench, no digital flow and no logic
@@ -394,7 +394,7 @@ point, run with ``make centre-temp``.
 
 .. centre code table, written by tools/centre_table.py
 
-Centre code and centre gain from signoff sim bench/design.toml ac --corner tt,slow_hot,fast_cold --at temp=-40,0,27,55,85 on commit 0be732a, the extracted lna_core with lna_bias as its schematic, 2026-12-21.
+Centre code and centre gain from signoff sim bench/design.toml ac --corner tt,slow_hot,fast_cold --at temp=-40,0,27,55,85 on the extracted lna_core and lna_bias of commit 153bb0b, 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -808,6 +808,31 @@ stays under 5.3 dB across the 3 dB passband (2446.5 to 2454.0 MHz at tt).
 Layout
 ------
 
+.. figure:: lna_top_layout.png
+
+   The drawn macro ``lna_top``, written by ``make layout-png`` from the GDS of ``make layout``.
+
+The macro is 225.9 um by 240.0 um, 54207 um² (``lna_top.area_um2``). The bias cell
+(57.8 um by 125 um) sits west of the core's bank and followers, and its lines run down to the
+core in Metal2 lanes between the two cells. Two supply rings on the top metals, vss outside
+and vdd inside, are tied to both ends of the core's supply lanes and to the bias cell's
+straps. The follower loops close on short bars at the core's north edge, so each loop stays
+within the core's own area. The macro adds 5.2 fF to ``x_p``, 4.8 fF to ``x_n`` and
+19.0 fF to ``cmc`` over the cells' own extractions. ``signoff run signoff/lna_top.toml``
+passes DRC, LVS and extraction of the macro and holds ``top_gain`` on its flat extraction
+at every corner (figures in the README's results table, from the run named under Results).
+
+``make abstract`` writes the LEF abstract ``build/lef/lna_top.lef`` with Magic from the
+macro's GDS. It has one pin for every port: g, s and the supplies on TopMetal1 and TopMetal2
+at the south edge and around the rings, x_p and x_n on TopMetal2 at the north edge, out_p
+and out_n on Metal4 at the east edge, and b0 to b4, en and ibias on Metal3 at the west edge.
+Each pin carries its direction from the pin table and a use (ANALOG for the RF pins and
+``ibias``, SIGNAL for the code and ``en``, POWER and GROUND for the supplies). Magic writes
+the whole metal of each pin's net as the pin, and every other shape on the routing layers
+as an obstruction, so a router sees the macro as drawn. OpenROAD reads it with the kit's technology LEF in the
+project's tests. The GDS and the LEF are built from the scripts and are not kept in the
+repository.
+
 .. figure:: lna_core_layout.png
 
    The drawn ``lna_core``, written by ``make layout-png`` from the GDS of ``make layout``.
@@ -819,6 +844,15 @@ is one cell with its units mirrored about its switch, and the two halves and the
 followers are mirrored. Each load node runs on one straight TopMetal2 track and carries
 63 fF of wiring. The GDS is built from ``layout/lna_core.py`` and is not kept in the
 repository.
+
+The bias cell (``layout/lna_bias.py``) has the PMOS sources on ``vbp`` in one array of two
+rows, the second the first reversed, so each source's units have their centroid at the
+middle of the array, with the bias diode among them and dummies at both ends. The mirror
+from ``ibias`` is one row with the reference diode split in two about the trim reference.
+Each bias line runs east in its own lane past its decoupling capacitor to its pin, with its
+power-down clamp beside it. It passes DRC, LVS and extraction in
+``signoff run signoff/lna_bias.toml``, whose row ``bias_sink_current`` holds a copy of one
+follower sink finger on ``vsink`` between 57 and 92 uA with the cell alone.
 
 S-parameters
 ------------

@@ -393,6 +393,30 @@ in power-down, against the 1 uA budget there. A bias that draws no current needs
 line into the drawn core, so the bank is unchanged for now and the datasheet states the
 -14 dBm limit.
 
+Bias cell drawn: its replica probe and its faults
+-------------------------------------------------
+Once ``signoff/baw_lna.toml`` gave ``lna_bias`` its layout, every bench simulated its
+extraction, whose devices have no names. The ``ac`` bench read the CM reference replica
+through ``@n.xdut.xbias.xmai_r``, so it now reads a bench copy of the replica held at
+``vref``, as it already did for the core's devices. At tt the figures were the same to
+five digits (``i_ai_error_pct`` -4.0995 %). A copy draws its own mismatch, so under
+mismatch ``i_ai_error_pct`` now also holds the copy's offset against the replica.
+
+The two planted faults in the bias cell were patches to ``cells/lna_bias.spice`` alone,
+which stopped reaching the simulation for the same reason. Each now changes the layout
+script as well: the sink's bias diode drawn at the sink's width and fingers, and the cmc
+pull-up drawn with its drain left open. ``signoff extract`` matched both patched cells, and
+at tt the sink fault read an IIP3 of -20.5 dBm (``model``) and the pull-up fault an off
+current of 9.2 uA (``powerdown``), as before.
+
+cmc wiring in the first macro
+-----------------------------
+In the first macro layout the bias lines ran down to the core in Metal2 lanes at a 0.8 um
+pitch, and the macro added about 36 fF to ``cmc`` over the 19.2 fF of its three pieces in
+the cells' own extractions, close to the 50 fF that it may add. Spacing the ``cmc`` lane
+2 um from its neighbours cut the addition to 19.0 fF (38.2 fF on the net in all), so most
+of it had been coupling to the neighbouring bias lanes.
+
 Run time of the sign-off benches
 --------------------------------
 

@@ -346,11 +346,15 @@ points and a linear fit of the load. The failing cases and figures are the revie
      - A flat extraction of ``lna_top`` joins ``cmc_o`` to ``cmc_i`` and each ``fb_o`` to
        its ``fb_i``, so the loops bench would have no place for its Tian probes.
      - serious
-     - ``signoff/baw_lna.toml`` keeps ``lna_core`` and ``lna_bias`` as its leaves, and the
-       loops bench breaks the loops at the core's pin pairs. The bias cell and the macro
-       are not drawn yet, so this holds as the IP stands; when they are drawn, the macro
-       gets a configuration of its own for its flat extraction.
-     - ``loops`` at every corner in ``signoff run signoff/baw_lna.toml``
+     - ``signoff/baw_lna.toml`` keeps ``lna_core`` and ``lna_bias`` as its leaves, both
+       drawn and simulated on their own extractions, which ``cells/lna_top.spice`` joins in
+       every bench, so the loops bench breaks the loops at the core's pin pairs. The macro
+       has its own configuration, ``signoff/lna_top.toml``, whose flat extraction carries
+       the locked ``top_gain`` and the project rows on the wiring that the macro adds to
+       the load nodes (at most 10 fF each) and to ``cmc`` (at most 50 fF).
+     - ``loops`` at every corner in ``signoff run signoff/baw_lna.toml``; ``top_gain``,
+       ``load_wiring_p``, ``load_wiring_n`` and ``cmfb_wiring`` in ``signoff run
+       signoff/lna_top.toml``, both in ``.ci/run``
    * - F5
      - The stress record read 1.644 V on an off bank switch at fast_wcs with two -20 dBm
        tones, against the kit's 1.65 V rating, and a -10 dBm input would give about 1.7 V.
