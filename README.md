@@ -238,10 +238,13 @@ scikit-rf and pytest from PyPI, and `make plots` adds matplotlib to it.
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI; the record is `doc/crossings.rst` |
 | `make twotone` | the two-tone IIP3 record of the extracted core at tt, at two levels 6 dB apart with the slope of the products, about four hours of CPU, outside CI |
 | `make touchstone` | the four-port S-parameters at tt and the centre code, `build/touchstone/baw_lna_tt_codeN.s4p`, outside CI |
+| `make centre-temp` | the `ac` bench at -40, 0, 27, 55 and 85 C at each process and supply of the sign-off set, and the datasheet's table of the centre code over temperature from it (`tools/centre_table.py`), outside CI |
 | `make plots` | the datasheet's curves, `doc/lna_*.png`, from the tuning bench at the four corners, the NF curve and the model bench at tt, outside CI |
 
-`signoff/baw_lna.toml` signs off the whole IP, `signoff/lna_core.toml` the drawn core
-alone and `signoff/lna_bias.toml` the drawn bias cell alone. Block benches, the gm/ID tables, the crossings and long records run through
+`signoff/baw_lna.toml` signs off the whole IP on the extractions of the core and the bias
+cell, `signoff/lna_core.toml` the drawn core alone, `signoff/lna_bias.toml` the drawn bias
+cell alone and `signoff/lna_top.toml` the drawn macro as one flat extraction. Block benches,
+the gm/ID tables, the crossings and long records run through
 `signoff sim` on `bench/design.toml`, which includes the sign-off configuration and adds
 the crossing corners (fast_hot_low, sf, fs, slow_bcs, fast_wcs). While designing, one bench
 at one corner is run with `signoff sim signoff/baw_lna.toml BENCH --corner tt`.
@@ -250,7 +253,7 @@ at one corner is run with `signoff sim signoff/baw_lna.toml BENCH --corner tt`.
 
 | Bench | Kind | Figures |
 |---|---|---|
-| ac | command `bench/ac.py` | centre search over the 32 codes, gain, rejection, tuning span and ends; notch, load impedance, bias currents, margins and `cmc` for the record (currents of the extracted core from bench copies of its devices) |
+| ac | command `bench/ac.py` | centre search over the 32 codes, gain, rejection, tuning span and ends; notch, load impedance, bias currents, margins and `cmc` for the record (currents of the extracted core and of the CM reference replica from bench copies of their devices); in `signoff/lna_core.toml` and `signoff/lna_top.toml` too, on their own cells |
 | noise | command `bench/noise.py` | NF at centre and each device group's share of the noise factor |
 | sparam | command `bench/sparam.py` | S11dd at centre and the least Rollett K from 0.1 to 10 GHz, through scikit-rf; follower bias for the record |
 | loops | deck `bench/loops.sp` | CMFB and follower phase margins from Tian probes, least load-node conductance without the resonator, CMFB output headroom |
@@ -261,6 +264,7 @@ at one corner is run with `signoff sim signoff/baw_lna.toml BENCH --corner tt`.
 | stress | command `bench/stress.py`, design runs only | largest terminal voltages of the bank switches, the followers and the sinks at the largest in-band test level |
 | tran | command `bench/tran.py` | whole-circuit transient with a tone at centre, gain from the output spectrum |
 | bias | deck `bench/bias.sp`, in `signoff/lna_bias.toml` | the bias cell alone with `cmc` held, the current of a bench copy of one follower sink finger on `vsink` |
+| wiring | command `bench/wiring.py`, in `signoff/lna_top.toml` | capacitance on `x_p`, `x_n` and `cmc` in the macro's flat extraction |
 | model | command `bench/model.py` | the model's parameters from the core without its resonator, the follower and bank blocks, the noise bench and the compression levels up to the end of the cubic's weak range at the same corner; then the model's two-tone IIP3 at two levels with the slope, its centre gain against the core's (`gain_error_db`) and its NF beside the transistors' |
 | compression | command `bench/compression.py`, design runs only (the model bench runs its lower levels at every corner) | one tone at centre stepped through the level with the resonator replaced by its centre impedance; cubic from the complex change of gain, the gain-only cubic beside it, P1dB, the follower's own P1dB and the levels at which the follower and the sink leave saturation |
 | twotone | command `bench/twotone.py`, design runs only | two-tone IIP3 of the transistor circuit at two levels 6 dB apart, with the slope of the products |
@@ -275,7 +279,7 @@ ports) are in `bench/env/`. The measurement code is the `lnameas` package with i
 
 ## Documents
 
-- `doc/datasheet.rst`: the datasheet for integrators, with pins, the resonator and coils, results, curves, S-parameters and the changes from the 0.13 um design
+- `doc/datasheet.rst`: the datasheet for integrators, with pins, the resonator and coils, results, the centre code over temperature, curves, the layout and its abstract, S-parameters and the changes from the 0.13 um design
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them
 - `doc/design_notes.rst`: design failures met while building, with cause and fix
 - `doc/crossings.rst`: the crossing corners, with their figures and the device voltages
