@@ -28,13 +28,15 @@ xdut g_p g_n s_p s_n x_p x_n out_p out_n b0 b1 b2 b3 b4 en ibias vdd 0 lna_top
 
 * No tone is applied, so neither the 1/150 step nor the trapezoidal rule is needed here.
 * Gear and the default reltol were needed to get through the first nanoseconds of the
-* ramp at slow_hot while the follower sat in an isolated well, and are kept.
+* ramp at slow_hot while the follower sat in an isolated well, and are kept. The step may
+* grow to 100 ps, because the settling is read only to 2 %; against a 20 ps limit the
+* settling time moved by 0.01 ns at tt and slow_cold at a fifth of the cost.
 .option method=gear
 .option reltol=1e-3
 .control
 set num_threads=1
 save x_p x_n out_p out_n xdut.vg xdut.vcas xdut.vref xdut.vbp xdut.vgf xdut.vsink xdut.cmc
-tran 20p 1.2u 0 20p uic
+tran 20p 1.2u 0 100p uic
 let xcm = (v(x_p)+v(x_n))/2
 let ocm = (v(out_p)+v(out_n))/2
 let last = length(xcm)-1

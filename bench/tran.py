@@ -9,14 +9,16 @@ from lnameas.linearity import spectrum, tone_amplitude
 
 TONE_EMF_V = 2.83e-3          # -50 dBm available from 100 ohm
 
-# The envelope settles with a time constant of 42 to 49 ns over the corners, 0.05 dB short
-# of its final gain at 200 ns at tt. At N steps a period the trapezoidal rule shows the
-# tone the circuit's response at about f (1 + (pi/N)^2 / 3), 0.08 to 0.11 dB low at 120
-# steps. Together they leave 0.12 to 0.17 dB against AC, inside the 0.3 dB of the
-# tran_ac_agreement row.
-SETTLE_S = 200e-9
+# The envelope settles with a time constant of 42 to 49 ns over the corners, 0.003 dB short
+# of its final gain at 300 ns at tt and slow_hot.
+SETTLE_S = 300e-9
 WINDOW_S = 20e-9
-STEPS_PER_PERIOD = 120
+
+# The trapezoidal rule at a fixed step h answers a tone at f as the circuit would at
+# f*tan(pi*f*h)/(pi*f*h). The tone is set below the centre by that factor, so at 10 steps a
+# period the circuit sees it at the centre, as in the wakeup bench. This holds only while
+# every step is h, and a large trtol keeps the step control from shortening any.
+STEPS_PER_PERIOD = 10
 
 
 def tone_gain(time, vout, vport, frequency):
@@ -30,13 +32,15 @@ def main():
     env = environment()
     centre = find_centre(centre_search(env))
     frequency = centre.frequency_hz
-    step = 1 / (frequency * STEPS_PER_PERIOD)
+    factor = np.pi / STEPS_PER_PERIOD
+    tone_hz = frequency * factor / np.tan(factor)
+    step = 1 / (tone_hz * STEPS_PER_PERIOD)
 
     # KLU is about a fifth faster here than the default solver
-    body = ".option method=trap klu\n" + control(f"""
+    body = ".option method=trap trtol=1000 klu\n" + control(f"""
 alterparam code = {centre.code}
 alterparam tone = {TONE_EMF_V}
-alterparam ftone = {frequency}
+alterparam ftone = {tone_hz}
 reset
 save out_p out_n port_p port_n
 tran {step} {SETTLE_S + WINDOW_S} 0 {step}
@@ -51,15 +55,15 @@ wrdata tone.txt vout vport
     vout, vport = data["vout"].real, data["vport"].real
 
     # a whole number of periods in the window, and each half of it for the envelope
-    periods = int(np.floor((time[-1] - SETTLE_S) * frequency))
-    start = time[-1] - periods / frequency
+    periods = int(np.floor((time[-1] - SETTLE_S) * tone_hz))
+    start = time[-1] - periods / tone_hz
     keep = time >= start
-    gain = tone_gain(time[keep], vout[keep], vport[keep], frequency)
-    middle = time[-1] - (periods // 2) / frequency
+    gain = tone_gain(time[keep], vout[keep], vport[keep], tone_hz)
+    middle = time[-1] - (periods // 2) / tone_hz
     first = keep & (time <= middle)
     second = time >= middle
-    change = db(tone_gain(time[second], vout[second], vport[second], frequency)
-                / tone_gain(time[first], vout[first], vport[first], frequency))
+    change = db(tone_gain(time[second], vout[second], vport[second], tone_hz)
+                / tone_gain(time[first], vout[first], vport[first], tone_hz))
 
     figure("gain_db", db(gain))
     figure("ac_gain_db", centre.gain_db)

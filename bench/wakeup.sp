@@ -80,10 +80,11 @@ echo "centre_mhz = $&centre_mhz"
 let steps = 10
 let f_tone = best_f*(pi/steps)/tan(pi/steps)
 let tstep = 1/(steps*f_tone)
-* The run covers 1 us after en and about 100 ns more for the settled gain, so a slower
-* wake-up reads long instead of being compared with a gain that is still moving.
+* The run covers 500 ns after en, twice the slowest wake-up, and 100 ns more for the settled
+* gain. A wake-up too slow for it leaves the settled gain still moving or away from the AC
+* gain, and wakeup_drift_db and wakeup_ac_error_db fail their rows.
 let ten = 2e-9
-let tstop = 1110e-9
+let tstop = 602e-9
 alterparam ten = $&ten
 alterparam code = $&best_code
 alterparam tone = 2.83e-3

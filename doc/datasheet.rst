@@ -660,8 +660,11 @@ centre code with ``en`` at VDD, then starts a transient from the powered-down op
 point with a -50 dBm tone at centre and raises ``en`` after 2 ns, with the supply and
 ``ibias`` on. The gain from the input port to the output is read in windows of 10 RF
 periods, and the wake-up time ends with the last window that lies more than 0.5 dB from the
-gain of the run's last 100 ns. The run covers 1.1 us, so the settled gain is taken well
-after the slowest wake-up. Note that the resonator's own envelope, with the 7.5 MHz
+gain of the run's last 100 ns. The run covers 600 ns after ``en``, more than twice the
+slowest wake-up, and two project rows hold its last 100 ns flat within 0.05 dB
+(``wakeup_settled``) and within 0.1 dB of the AC centre gain (``wakeup_ac_agreement``), so a
+wake-up too slow for the run fails instead of reading short. The figures above were read
+with a 1.1 us run, and at tt the 600 ns run reads the same 198.4 ns. Note that the resonator's own envelope, with the 7.5 MHz
 passband, is part of the wake-up as well as the bias.
 
 The bench runs at 10 time steps per RF period to keep it short. On the design with the

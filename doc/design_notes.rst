@@ -598,6 +598,33 @@ with signoff running some benches side by side even at one core. On this machine
 cores with nothing else running, ``make typical`` on a clean clone took 335 s of wall time
 and 1458 CPU-seconds (``/usr/bin/time``, 2026-12-21).
 
+Run time with the whole IP drawn
+--------------------------------
+A clean-clone ``.ci/run`` of the design above read 10067 CPU-seconds on another 8-core
+machine with nothing else running, where the same commit had read 7686 to 7809 on this
+one. Drawing the bias cell adds its extraction to every whole-circuit transient, and the
+bias cell and the macro add two configurations. On this session's machine ``wakeup`` took
+383 CPU-seconds at tt on the extracted cells, close to the 410 to 440 of the slower
+machine, so a whole run would have come to about 10500. Three transients were cut, each
+checked against its own agreement figure at tt and slow_cold on the extracted core and
+bias cell (``signoff sim signoff/baw_lna.toml BENCH``, 2026-12-21).
+
+- ``tran`` now runs at a fixed 10 steps a period with its tone moved by the trapezoidal
+  rule's frequency factor and a large ``trtol``, as ``wakeup`` already did, and settles
+  for 300 ns. It took 120 CPU-seconds a corner in place of about 430, and
+  ``tran_ac_error_db`` read 0.009 dB at tt and 0.021 dB at slow_cold, against 0.115 and
+  0.171 dB at 120 steps and 200 ns. At 10 steps and 200 ns of settling it read 0.082 and
+  0.151 dB, most of it the envelope still rising.
+- ``startup`` lets its step grow to 100 ps instead of 20 ps. It took 70 CPU-seconds a
+  corner in place of about 375, and the settling time read 245.72 and 399.10 ns at tt and
+  slow_cold against 245.71 and 399.09 ns.
+- ``wakeup`` ends its transient 600 ns after ``en`` in place of 1110 ns, still more than
+  twice the slowest wake-up. Two project rows now hold the last 100 ns of the run to a
+  settled gain (``wakeup_settled``, 0.05 dB between its halves) that agrees with AC
+  (``wakeup_ac_agreement``, 0.1 dB), so a wake-up too slow for the run fails them rather
+  than reading short. At tt it read the same 198.4 ns, with 0.0001 dB of drift and
+  0.00001 dB from AC, in about 225 CPU-seconds in place of 383.
+
 Known limits
 ------------
 These were found while designing and are not fixed yet.

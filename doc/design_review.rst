@@ -90,7 +90,8 @@ schematic of the first transistor cut, except in R1, R3 and R7, whose figures ar
        rule's frequency shift, and compares the gain only with its own settled value.
      - ``tests/test_bvd.py`` (module transient against its AC peak within 0.2 dB, at 300
        steps per period); tran bench prints ``tran_ac_error_db``, held under 0.3 dB by the
-       project row ``tran_ac_agreement``
+       project row ``tran_ac_agreement``; wake-up bench prints ``wakeup_ac_error_db``, held
+       under 0.1 dB by ``wakeup_ac_agreement``
    * - R9
      - Gain over the source EMF would read 6 dB low.
      - moderate
