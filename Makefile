@@ -80,10 +80,15 @@ crossings: setup model
 	done
 
 # drawn core, bias cell and macro, built from the layout scripts and never committed
+# The kit's PCell library writes each preprocessed module to one fixed name in the temporary
+# folder and deletes it after loading, so layouts built side by side (the faults' copies)
+# break each other's loads. Each tree gets its own temporary folder.
+LAYOUT_TMP := $(CURDIR)/build/tmp
 layout:
-	$(PYTHON_EXE) layout/lna_core.py build/gds/lna_core.gds
-	$(PYTHON_EXE) layout/lna_bias.py build/gds/lna_bias.gds
-	$(PYTHON_EXE) layout/lna_top.py build/gds/lna_top.gds
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) $(PYTHON_EXE) layout/lna_core.py build/gds/lna_core.gds
+	TMPDIR=$(LAYOUT_TMP) $(PYTHON_EXE) layout/lna_bias.py build/gds/lna_bias.gds
+	TMPDIR=$(LAYOUT_TMP) $(PYTHON_EXE) layout/lna_top.py build/gds/lna_top.gds
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png

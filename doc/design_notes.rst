@@ -598,6 +598,17 @@ with signoff running some benches side by side even at one core. On this machine
 cores with nothing else running, ``make typical`` on a clean clone took 335 s of wall time
 and 1458 CPU-seconds (``/usr/bin/time``, 2026-12-21).
 
+Layouts built side by side
+--------------------------
+With both bias faults patching the layout, three faults of ``signoff/baw_lna.toml`` ran
+``make layout`` at once in their copies of the project, and in one clean-clone CI run the
+CMFB fault's build stopped while loading the kit's PCells ("No such file or directory" on
+``ptap1_code.py``). The kit's PCell library preprocesses each module to a fixed name in the
+temporary folder and deletes it after loading, so one build can delete the file that
+another is loading. ``make layout`` now gives each tree its own temporary folder
+(``build/tmp``). Twelve side-by-side builds without it did not fail again, so the race is
+rare, and nine with it passed.
+
 Run time with the whole IP drawn
 --------------------------------
 A clean-clone ``.ci/run`` of the design above read 10067 CPU-seconds on another 8-core
