@@ -251,9 +251,10 @@ simulated.
 Results
 -------
 
-The figures come from ``.ci/run`` on a clean clone on 2026-12-21, which is ``signoff run``
-on ``signoff/baw_lna.toml`` and ``signoff/lna_core.toml``. They were simulated on the
-extracted ``lna_core`` with ``lna_bias`` as its schematic, in the testbench surroundings
+The figures come from ``.ci/run`` on a clean clone of commit fb6e64c on 2026-12-21, which
+is ``signoff run`` on ``signoff/baw_lna.toml``, ``signoff/lna_core.toml``,
+``signoff/lna_bias.toml`` and ``signoff/lna_top.toml``. They were simulated on the extracted
+``lna_core`` and ``lna_bias``, joined as in ``lna_top``, in the testbench surroundings
 listed above. Each limit is the specification's.
 
 .. list-table::
@@ -332,31 +333,31 @@ listed above. Each limit is the specification's.
      -
    * - CMFB phase margin
      - at least 45
-     - 72.8
-     - 84.8
-     - 77.1
-     - 70.5
+     - 70.3
+     - 83.4
+     - 74.9
+     - 68.0
      - deg
    * - Follower phase margin
      - at least 45
      - 90.6
-     - 85.0
+     - 85.1
      - 91.8
      - 88.8
      - deg
    * - Start-up after the supply ramp
      - at most 500
-     - 245
-     - 402
-     - 340
-     - 181
+     - 246
+     - 399
+     - 341
+     - 182
      - ns
    * - Gain in a whole-circuit transient
      - at least 15
-     - 17.5
-     - 17.5
-     - 17.8
-     - 16.9
+     - 17.6
+     - 17.6
+     - 17.9
+     - 17.0
      - dB
    * - Gain, worst of 30 mismatch samples
      - at least 15

@@ -88,6 +88,9 @@ def test_netlist_words():
         "core and bias schematics"
     assert results_table.netlist_words([("lna_core", True)], "layout") == "extracted core"
     assert results_table.netlist_words([("lna_top", True)], "layout") == "extracted macro"
+    drawn = [("lna_core", True), ("lna_bias", True)]
+    assert results_table.netlist_words(drawn, "configured") == "extracted core and bias"
+    assert results_table.netlist_words(mixed, "configured") == "extracted core, bias schematic"
     assert results_table.netlist_words(mixed, "schematic", model=True) == \
         "model fitted on extracted core, bias schematic"
 

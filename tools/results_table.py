@@ -64,10 +64,11 @@ def cells_of(configuration):
 def netlist_words(cells, signoff_word, model=False):
     """The netlist of a figure in the project's words, from signoff's word and the listed cells.
 
-    signoff calls a run "layout" when every listed cell is extracted and "schematic" otherwise,
-    also when extracted and schematic cells are mixed.
+    signoff calls a run "layout" when every listed cell is extracted, "configured" when each
+    cell is simulated as the configuration gives it, and "schematic" otherwise, also when
+    extracted and schematic cells are mixed.
     """
-    if signoff_word not in ("layout", "schematic"):
+    if signoff_word not in ("layout", "schematic", "configured"):
         raise ValueError(f"unknown netlist {signoff_word!r}")
     if not cells:
         raise ValueError("the configuration lists no cells")

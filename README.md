@@ -151,67 +151,66 @@ macro's size against the schematic and the GDS.
 
 `signoff run signoff/lna_top.toml` checks the macro as one flat extraction. Beside drc, lvs,
 pex and the abstract (its size, its 17 pins and every piece of metal under a pin or an
-obstruction), its rows hold the gain and the wiring that the macro adds to the nets it joins
-(`bench/wiring.py` sums every extracted capacitor on a net):
-
-| Row | Limit | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| top_gain | ≥ 15 dB | 17.61 | 17.90 | 18.17 | 17.09 |
-| load_wiring_p | ≤ 73.19 fF | 68.36 | | | |
-| load_wiring_n | ≤ 73.57 fF | 68.39 | | | |
-| cmfb_wiring | ≤ 69.20 fF | 38.18 | | | |
-
-The wiring rows allow 10 fF on each load node and 50 fF on `cmc` over the cells' own
-extractions (63.19 fF on x_p and 63.57 fF on x_n in the core, 19.20 fF on cmc_o, cmc_i and the
-bias cell's cmc together), and they read the same at every corner. The figures are from one
-run on 2026-12-21, outside CI.
+obstruction), its rows hold the gain (`top_gain`) and the wiring that the macro adds to the
+nets it joins (`bench/wiring.py` sums every extracted capacitor on a net). The wiring rows
+allow 10 fF on each load node and 50 fF on `cmc` over the cells' own extractions (63.19 fF on
+x_p and 63.57 fF on x_n in the core, 19.20 fF on cmc_o, cmc_i and the bias cell's cmc
+together), and they read the same at every corner. The macro adds 5.2 fF to x_p, 4.8 fF to
+x_n and 19.0 fF to cmc. Its figures are in the results table below.
 
 ## Results
 
 <!-- results table, written by tools/results_table.py -->
 
-Figures of `.ci/run` (`signoff run` on signoff/baw_lna.toml and signoff/lna_core.toml) on a clean clone, 2026-12-21; a mismatch row shows its worst of 30 samples, and the last column names the netlist that each figure was simulated on (a model row's figure comes from the Verilog-A model fitted on that netlist).
+Figures of `.ci/run` (`signoff run` on signoff/baw_lna.toml, signoff/lna_core.toml, signoff/lna_bias.toml and signoff/lna_top.toml) on a clean clone of commit fb6e64c, 2026-12-21; a mismatch row shows its worst of 30 samples, and the last column names the netlist that each figure was simulated on (a model row's figure comes from the Verilog-A model fitted on that netlist).
 
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|---|
-| gain | ≥ 15 | dB | 17.58 | 17.63 | 17.88 | 17.03 | extracted core, bias schematic |
-| noise_figure | ≤ 7.5 | dB | 4.945 | 4.22 | 5.781 | 3.998 | extracted core, bias schematic |
-| image_rejection | ≥ 12 | dB | 21.39 | 23.48 | 20.73 | 22.57 | extracted core, bias schematic |
-| tuning_range | ≥ 11 | MHz | 17.62 | 18.63 | 18.42 | 16.68 | extracted core, bias schematic |
-| tuning_low | ≤ 2450 | MHz | 2438.7 | 2440.6 | 2434.8 | 2443.2 | extracted core, bias schematic |
-| tuning_high | ≥ 2450 | MHz | 2456.3 | 2459.3 | 2453.3 | 2459.9 | extracted core, bias schematic |
-| s11 | ≤ -8 | dB | -26.07 | -22.2 | -17.68 | -26.52 | extracted core, bias schematic |
-| iip3 | ≥ -20 | dBm | -1.745 | -5.356 | -5.154 | -0.4532 | model fitted on extracted core, bias schematic |
-| iip3_stretch | ≥ -15 (stretch) | dBm | -1.745 | -5.356 | -5.154 | -0.4532 | model fitted on extracted core, bias schematic |
-| noise_figure_stretch | ≤ 6 (stretch) | dB | 4.945 | 4.22 | 5.781 | 3.998 | extracted core, bias schematic |
-| supply_power | ≤ 8 | mW | 4.42 |  |  |  | extracted core, bias schematic |
-| rollett_k | ≥ 1 |  | 63.25 | 101.3 | 54.46 | 75.73 | extracted core, bias schematic |
-| cmfb_phase_margin | ≥ 45 | deg | 72.76 | 84.85 | 77.13 | 70.54 | extracted core, bias schematic |
-| follower_phase_margin | ≥ 45 | deg | 90.57 | 85.05 | 91.82 | 88.79 | extracted core, bias schematic |
-| startup | ≤ 500 | ns | 244.7 | 402.2 | 340.3 | 181.3 | extracted core, bias schematic |
-| function_typical | ≥ 15 | dB | 17.47 |  |  |  | extracted core, bias schematic |
-| function | ≥ 15 | dB | 17.47 | 17.45 | 17.76 | 16.91 | extracted core, bias schematic |
-| gain_mismatch | ≥ 15 | dB | 17.52 |  |  |  | extracted core, bias schematic |
-| rejection_mismatch | ≥ 12 | dB | 21.26 |  |  |  | extracted core, bias schematic |
-| model_agreement | ≤ 1 | dB | 0.1111 | 0.1184 | 0.02746 | 0.2179 | model fitted on extracted core, bias schematic |
-| load_conductance | ≥ 0 | mS | 1.199 | 0.9565 | 1.166 | 1.21 | extracted core, bias schematic |
-| cmfb_headroom | ≥ 0.1 | V | 0.487 | 0.318 | 0.3169 | 0.6565 | extracted core, bias schematic |
-| active_inductor_current | ≥ 100 and ≤ 250 | uA | 156.1 | 161.7 | 161.5 | 150.6 | extracted core, bias schematic |
-| active_inductor_match | ≥ -15 and ≤ 15 | % | -4.1 | 8.962 | 5.704 | -13.55 | extracted core, bias schematic |
-| trim_current | ≥ 50 | uA | 75.73 | 74.62 | 76.85 | 75.01 | extracted core, bias schematic |
-| trim_saturation | ≥ 0.1 | V | 0.2379 | 0.3661 | 0.2416 | 0.2456 | extracted core, bias schematic |
-| follower_current | ≥ 400 and ≤ 850 | uA | 597.5 | 503.9 | 539 | 669.8 | extracted core, bias schematic |
-| follower_bias_match | ≤ 1 | % | 0.0001674 | 0.0003969 | 0.000371 | 0.0001493 | extracted core, bias schematic |
-| tran_ac_agreement | ≤ 0.3 | dB | 0.1153 | 0.1712 | 0.1156 | 0.1242 | extracted core, bias schematic |
-| off_current | ≤ 1 | uA | 0.01889 | 0.0006242 | 0.0379 | 0.03207 | extracted core, bias schematic |
-| wakeup | ≤ 1000 | ns | 198.4 | 249.1 | 211.1 | 194.2 | extracted core, bias schematic |
+| gain | ≥ 15 | dB | 17.58 | 17.63 | 17.88 | 17.03 | extracted core and bias |
+| noise_figure | ≤ 7.5 | dB | 4.945 | 4.22 | 5.781 | 3.998 | extracted core and bias |
+| image_rejection | ≥ 12 | dB | 21.39 | 23.48 | 20.73 | 22.57 | extracted core and bias |
+| tuning_range | ≥ 11 | MHz | 17.62 | 18.63 | 18.42 | 16.68 | extracted core and bias |
+| tuning_low | ≤ 2450 | MHz | 2438.7 | 2440.6 | 2434.8 | 2443.2 | extracted core and bias |
+| tuning_high | ≥ 2450 | MHz | 2456.3 | 2459.3 | 2453.3 | 2459.9 | extracted core and bias |
+| s11 | ≤ -8 | dB | -26.07 | -22.2 | -17.68 | -26.52 | extracted core and bias |
+| iip3 | ≥ -20 | dBm | -1.75 | -5.357 | -5.156 | -0.4486 | model fitted on extracted core and bias |
+| iip3_stretch | ≥ -15 (stretch) | dBm | -1.75 | -5.357 | -5.156 | -0.4486 | model fitted on extracted core and bias |
+| noise_figure_stretch | ≤ 6 (stretch) | dB | 4.945 | 4.22 | 5.781 | 3.998 | extracted core and bias |
+| supply_power | ≤ 8 | mW | 4.42 |  |  |  | extracted core and bias |
+| rollett_k | ≥ 1 |  | 63.25 | 101.3 | 54.46 | 75.73 | extracted core and bias |
+| cmfb_phase_margin | ≥ 45 | deg | 70.29 | 83.44 | 74.88 | 67.99 | extracted core and bias |
+| follower_phase_margin | ≥ 45 | deg | 90.6 | 85.07 | 91.84 | 88.82 | extracted core and bias |
+| startup | ≤ 500 | ns | 245.7 | 399.1 | 341.1 | 181.7 | extracted core and bias |
+| function_typical | ≥ 15 | dB | 17.57 |  |  |  | extracted core and bias |
+| function | ≥ 15 | dB | 17.57 | 17.6 | 17.87 | 17.02 | extracted core and bias |
+| gain_mismatch | ≥ 15 | dB | 17.49 |  |  |  | extracted core and bias |
+| rejection_mismatch | ≥ 12 | dB | 21.3 |  |  |  | extracted core and bias |
+| model_agreement | ≤ 1 | dB | 0.1113 | 0.1185 | 0.02785 | 0.2179 | model fitted on extracted core and bias |
+| load_conductance | ≥ 0 | mS | 1.2 | 0.9574 | 1.167 | 1.211 | extracted core and bias |
+| cmfb_headroom | ≥ 0.1 | V | 0.487 | 0.318 | 0.3169 | 0.6565 | extracted core and bias |
+| active_inductor_current | ≥ 100 and ≤ 250 | uA | 156.1 | 161.7 | 161.5 | 150.6 | extracted core and bias |
+| active_inductor_match | ≥ -15 and ≤ 15 | % | -4.1 | 8.962 | 5.704 | -13.55 | extracted core and bias |
+| trim_current | ≥ 50 | uA | 75.73 | 74.62 | 76.85 | 75.01 | extracted core and bias |
+| trim_saturation | ≥ 0.1 | V | 0.2379 | 0.3661 | 0.2416 | 0.2456 | extracted core and bias |
+| follower_current | ≥ 400 and ≤ 850 | uA | 597.5 | 503.9 | 539 | 669.8 | extracted core and bias |
+| follower_bias_match | ≤ 1 | % | 0 | 0.0003969 | 0 | 0 | extracted core and bias |
+| tran_ac_agreement | ≤ 0.3 | dB | 0.008623 | 0.02121 | 0.008758 | 0.01064 | extracted core and bias |
+| off_current | ≤ 1 | uA | 0.01872 | 0.0005983 | 0.03785 | 0.03169 | extracted core and bias |
+| wakeup | ≤ 1000 | ns | 198.4 | 249.1 | 211.1 | 194.2 | extracted core and bias |
+| wakeup_settled | ≤ 0.05 | dB | 0.0001023 | 0.002527 | 0.0009519 | 0.0009527 | extracted core and bias |
+| wakeup_ac_agreement | ≤ 0.1 | dB | 1.085e-05 | 0.0003411 | 0.0005365 | 0.0001153 | extracted core and bias |
 | core_gain | ≥ 15 | dB | 17.58 | 17.63 | 17.88 | 17.03 | extracted core |
+| bias_sink_current | ≥ 57 and ≤ 92 | uA | 73.79 | 64.24 | 67.26 | 82.83 | extracted bias |
+| top_gain | ≥ 15 | dB | 17.61 | 17.9 | 18.17 | 17.09 | extracted macro |
+| load_wiring_p | ≤ 73.19 | fF | 68.36 | 68.36 | 68.36 | 68.36 | extracted macro |
+| load_wiring_n | ≤ 73.57 | fF | 68.39 | 68.39 | 68.39 | 68.39 | extracted macro |
+| cmfb_wiring | ≤ 69.2 | fF | 38.18 | 38.18 | 38.18 | 38.18 | extracted macro |
 
 <!-- end of results table -->
 
-The rows of `signoff/baw_lna.toml` are simulated on the extracted lna_core with lna_bias as
-its schematic. signoff's own tables call that mixed netlist "schematic", so the netlist
-column above names it from the configuration's cells instead. The IIP3 rows are judged on
+The rows of `signoff/baw_lna.toml` are simulated on the extracted lna_core and lna_bias,
+joined by `cells/lna_top.spice`. signoff's own tables call that netlist "configured", so the
+netlist column above names it from the configuration's cells instead. The IIP3 rows are judged on
 the Verilog-A model (the `model` bench), fitted on the same netlist. Beside it, a two-tone transient of the extracted core at tt
 (`make twotone`, run on 2026-12-21 outside CI, tones 400 kHz apart around centre) read
 an IIP3 of -1.59 dBm at -35 dBm a tone and -1.92 dBm at -29 dBm, with the products
