@@ -636,6 +636,11 @@ bias cell (``signoff sim signoff/baw_lna.toml BENCH``, 2026-12-21).
   than reading short. At tt it read the same 198.4 ns, with 0.0001 dB of drift and
   0.00001 dB from AC, in about 225 CPU-seconds in place of 383.
 
+With these cuts and the two new configurations, a clean-clone ``.ci/run`` of commit
+fb6e64c on this 8-core machine, with nothing else running, took 1115 s of wall time and
+5893 CPU-seconds for its children (bash ``times``). The first clean-clone run of the same
+design stopped in the faults (see "Layouts built side by side") and printed no total.
+
 Known limits
 ------------
 These were found while designing and are not fixed yet.
