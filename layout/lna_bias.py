@@ -485,6 +485,13 @@ def lane_ends(cell, net, west, rail_west):
     return east_pin(cell, y)
 
 
+def tied_source(cell, source, tie_x, tie_y, riser_x):
+    """A substrate tie joined to the west end of an NMOS source bus, and the bus taken up to Metal4 at riser_x."""
+    tie = tap(cell, "ptap1", tie_x, tie_y, 1, 1)
+    rect(cell, "Metal1", tie.right - 0.2, source.bottom, source.left, source.top)
+    stack(cell, "Metal1", "Metal4", riser_x, mid(source))
+
+
 def lane_vg(cell, risers):
     """Input replica: the pair finger and its cascode side by side, nrep across the top."""
     pair = transistor(cell, "nmos", 7, 0.13, 2, 24.0, 41.5, gate="south")
@@ -493,9 +500,7 @@ def lane_vg(cell, risers):
     gate = pair["gate"]
     rect(cell, "Metal1", gate.left, gate.bottom, cascode["source"].left + 0.31, gate.top)
     rect(cell, "Metal1", cascode["source"].left, gate.bottom, cascode["source"].left + 0.31, cascode["source"].top)
-    tie = tap(cell, "ptap1", 22.5, 40.5, 1, 1)
-    rect(cell, "Metal1", tie.right - 0.2, pair["source"].bottom, pair["source"].left, pair["source"].top)
-    stack(cell, "Metal1", "Metal4", pair["source"].left + 0.3, mid(pair["source"]))
+    tied_source(cell, pair["source"], 22.5, 40.5, pair["source"].left + 0.3)
     x = cascode["source"].center().x + 0.05
     stack(cell, "Metal1", "Metal3", x, mid(cascode["source"]))
     vertical(cell, "Metal3", x, mid(cascode["source"]), lane_track(0))
@@ -513,9 +518,7 @@ def lane_vcas(cell, risers):
     rect(cell, "Metal1", middle["source"].left, middle["source"].bottom, high["source"].right, middle["source"].top)
     rect(cell, "Metal1", low["gate"].left, low["gate"].bottom, high["gate"].right, low["gate"].top)
     diode(cell, high)
-    tie = tap(cell, "ptap1", 26.6, 50.0, 1, 1)
-    rect(cell, "Metal1", tie.right - 0.2, low["source"].bottom, low["source"].left, low["source"].top)
-    stack(cell, "Metal1", "Metal4", low["source"].center().x, mid(low["source"]))
+    tied_source(cell, low["source"], 26.6, 50.0, low["source"].center().x)
     x = high["gate"].center().x
     stack(cell, "Metal1", "Metal3", x, mid(high["gate"]))
     vertical(cell, "Metal3", x, mid(high["gate"]), lane_track(1))
@@ -544,9 +547,7 @@ def lane_vsink(cell):
     """Follower sink replica: one 4 um sink finger as a diode."""
     sink = transistor(cell, "nmos", 4, 0.13, 1, 24.0, 74.0, gate="north")
     diode(cell, sink)
-    tie = tap(cell, "ptap1", 22.5, 73.0, 1, 1)
-    rect(cell, "Metal1", tie.right - 0.2, sink["source"].bottom, sink["source"].left, sink["source"].top)
-    stack(cell, "Metal1", "Metal4", sink["source"].center().x, mid(sink["source"]))
+    tied_source(cell, sink["source"], 22.5, 73.0, sink["source"].center().x)
     x = sink["gate"].center().x
     stack(cell, "Metal1", "Metal3", x, mid(sink["gate"]))
     vertical(cell, "Metal3", x, mid(sink["gate"]), lane_track(3))
