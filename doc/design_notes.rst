@@ -639,7 +639,9 @@ bias cell (``signoff sim signoff/baw_lna.toml BENCH``, 2026-12-21).
 With these cuts and the two new configurations, a clean-clone ``.ci/run`` of commit
 fb6e64c on this 8-core machine, with nothing else running, took 1115 s of wall time and
 5893 CPU-seconds for its children (bash ``times``). The first clean-clone run of the same
-design stopped in the faults (see "Layouts built side by side") and printed no total.
+design stopped in the faults (see "Layouts built side by side") and printed no total. A
+later clean-clone run of 3bda3bf, whose layout scripts draw the same GDS, took 852 s and
+4528 CPU-seconds on the same machine, so the figure moves by a quarter from run to run.
 
 Known limits
 ------------
