@@ -34,7 +34,7 @@ rsrc_n src_n port_n 50 noisy=0
 .ends rf_source
 
 * Gate coils, input pads, degeneration coils
-.subckt lna_input_env port_p port_n g_p g_n s_p s_n lg=4n ls=1n
+.subckt lna_input_env port_p port_n g_p g_n s_p s_n lg=5.3n ls=2.7n
 xlg_p port_p g_p coil l={lg}
 xlg_n port_n g_n coil l={lg}
 cpad_p g_p 0 100f
