@@ -3,14 +3,14 @@ LNA start-up from a supply ramp
 .include bench/env/lna_env.spice
 .include cells/lna_top.spice
 
-.param lg=5.3n ls=2.7n code=16 tramp=10n
+.param code=16 tramp=10n
 
 * supply and bias current ramp up together
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ibias vdd ibias pwl(0 0 {tramp} 50u)
 
 xsource 0 0 port_p port_n rf_source
-xenv port_p port_n g_p g_n s_p s_n lna_input_env lg={lg} ls={ls}
+xenv port_p port_n g_p g_n s_p s_n lna_input_env
 xbaw x_p x_n baw_module
 xmixer out_p out_n mixer_load
 

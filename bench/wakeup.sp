@@ -4,11 +4,11 @@ LNA wake-up: centre gain after en rises with the supply on
 .include cells/lna_top.spice
 .include bench/env/lna_source.spice
 
-.param lg=5.3n ls=2.7n code=16 ten=2n
+.param code=16 ten=2n
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
-xenv port_p port_n g_p g_n s_p s_n lna_input_env lg={lg} ls={ls}
+xenv port_p port_n g_p g_n s_p s_n lna_input_env
 xbaw x_p x_n baw_module
 xmixer out_p out_n mixer_load
 

@@ -375,8 +375,10 @@ and its differential part (7.2 %) are about equal. Three attempts were made, eac
 The differential part comes from the input pair (the active inductor takes about two
 thirds of its per-side current mismatch) and from the active inductor's own threshold,
 so a tighter figure needs larger devices on the load nodes, whose capacitance the top of
-the tuning range cannot afford. The case stays in ``signoff/pending`` with the figure of
-attempt 1. Gain and rejection hold in every sample.
+the tuning range cannot afford. The case stays in ``signoff/pending``. With the bias cell
+drawn and the replica read through a bench copy (below), the same command on the extracted
+core and bias cell read -6.5 to +25.0 % on the worse side (p side -6.5 to +22.0 %, n side
+-4.1 to +25.0 %, 2026-12-22). Gain and rejection hold in every sample.
 
 Largest enabled input at the off bank switches
 ----------------------------------------------
@@ -653,8 +655,8 @@ These were found while designing and are not fixed yet.
 - An off bank switch carries VDD plus the load-node swing across its gate oxide, which
   limits the enabled input to -14 dBm at fast_cold and fast_wcs (``doc/crossings.rst``).
 - Under mismatch at ss, bcs passives, -40 C and 1.08 V the worse active inductor runs
-  -5.7 to +24.7 % from its replica in 30 samples (ac), beyond the 15 % held at the corners.
-- The input device keeps only 6 mV above saturation in the worst of 30 mismatch samples at
-  ss, bcs passives, -40 C and 1.08 V.
+  -6.5 to +25.0 % from its replica in 30 samples (ac), beyond the 15 % held at the corners.
+- The input device keeps only 12 mV above saturation in the worst of 30 mismatch samples
+  at ss, bcs passives, -40 C and 1.08 V (ac, 2026-12-22).
 - The plan's 0.8 V follower gate is not reachable at 0.6 mA; the gate sits at 0.92 to
   0.97 V over the corners, and the PMOS feeding its replica has 0.11 V at slow_cold.

@@ -288,10 +288,10 @@ in the failing cases are theirs, on the schematic.
      - moderate
      - Not fixed. The ``active_inductor_match`` row is held at the four corners only, now
        on the worse side. Over 30 samples at ``slow_bcs`` the worse active inductor runs
-       -5.7 to +24.7 % from its replica (ac, after the trim servo was set to 75 uA), while
-       gain (17.05 to 17.20 dB) and rejection (22.4 to 22.6 dB) hold. Three attempts are
-       recorded in the design note "Active inductor under mismatch at ss, bcs, -40 C,
-       1.08 V", and the case stands in ``signoff/pending``.
+       -6.5 to +25.0 % from its replica (ac on the extracted core and bias cell,
+       2026-12-22), while gain (17.06 to 17.21 dB) and rejection (22.5 to 22.6 dB) hold.
+       Three attempts are recorded in the design note "Active inductor under mismatch at
+       ss, bcs, -40 C, 1.08 V", and the case stands in ``signoff/pending``.
      - ``gain_mismatch`` and ``rejection_mismatch`` rows at tt
    * - L7
      - The least load-node conductance read 0.88 mS at slow_cold and 0.72 mS at ff, wcs

@@ -34,6 +34,9 @@ rsrc_n src_n port_n 50 noisy=0
 .ends rf_source
 
 * Gate coils, input pads, degeneration coils
+* ls 2.7 nH sets the real part of the input (gm Ls / Cgs of the pair and its 0.5 pF
+* extension, with the coils' own loss) near 50 ohm a side; lg 5.3 nH tunes the gate
+* side to 2.45 GHz with it. Every bench takes these defaults.
 .subckt lna_input_env port_p port_n g_p g_n s_p s_n lg=5.3n ls=2.7n
 xlg_p port_p g_p coil l={lg}
 xlg_n port_n g_n coil l={lg}

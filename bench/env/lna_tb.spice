@@ -1,11 +1,11 @@
 * Standard surroundings of the LNA, less the source and the resonator
 
-.param lg=5.3n ls=2.7n code=16 en=1
+.param code=16 en=1
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 
-xenv port_p port_n g_p g_n s_p s_n lna_input_env lg={lg} ls={ls}
+xenv port_p port_n g_p g_n s_p s_n lna_input_env
 xmixer out_p out_n mixer_load
 
 * code bits at 0 V or VDD, through 10 kohm
